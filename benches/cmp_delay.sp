@@ -1,0 +1,74 @@
+* Comparator decision and reset time on the DAC top plates
+
+* Supplies and references
+vdd vdd 0 {vdd}
+vcm vcmsrc 0 0.8
+rvcm vcmsrc vcm 50
+
+* Top-plate switch gate, boosted in track
+.param vboost={0.8 + 0.85*vdd}
+vphi phisrc 0 pwl(0 {vboost} 1n {vboost} 1.1n 0 4n 0 4.1n {vboost} 5n {vboost} 5.1n 0 8n 0 8.1n {vboost} 9n {vboost} 9.1n 0)
+rphi phisrc phi_top 100
+
+* Bottom plates
+* Each side tracks the input, then every group goes to the same level (threshold zero), so the
+* top plates step by alpha times the input. Cycles carry +1 mV, -1 mV and +800 mV.
+vbp bpsrc 0 pwl(0 0.6005 1.2n 0.6005 1.3n 0.6 4n 0.6 4.1n 0.5995 5.2n 0.5995 5.3n 0.6 8n 0.6 8.1n 1.0 9.2n 1.0 9.3n 0.6)
+vbn bnsrc 0 pwl(0 0.5995 1.2n 0.5995 1.3n 0.6 4n 0.6 4.1n 0.6005 5.2n 0.6005 5.3n 0.6 8n 0.6 8.1n 0.2 9.2n 0.2 9.3n 0.6)
+rbp bpsrc bp 100
+rbn bnsrc bn 100
+
+* Comparator clock
+vck cksrc 0 pulse(0 {vdd} 1.6n 100p 100p 1.4n 4n)
+rck cksrc ck 100
+
+* Slice
+xdac topp topn bp bp bp bp bp bp bp bp bp bp bp bp bp bp bp bn bn bn bn bn bn bn bn bn bn bn bn bn bn bn phi_top vcm 0 dac_array
+xcmp topn topp ck outp outn vdd 0 comparator
+
+* Output loads
+* Each output sees one input of the ready NAND and one logic input.
+xrdyp1 rdy outp vdd vdd sg13_lv_pmos w=3.5u l=0.13u
+xrdyp2 rdy outn vdd vdd sg13_lv_pmos w=3.5u l=0.13u
+xrdyn1 rdy outp mid 0 sg13_lv_nmos w=4u l=0.13u
+xrdyn2 mid outn 0 0 sg13_lv_nmos w=4u l=0.13u
+xlogpn decp outp 0 0 sg13_lv_nmos w=0.5u l=0.13u
+xlogpp decp outp vdd vdd sg13_lv_pmos w=1u l=0.13u
+xlognn decn outn 0 0 sg13_lv_nmos w=0.5u l=0.13u
+xlognp decn outn vdd vdd sg13_lv_pmos w=1u l=0.13u
+crdy rdy 0 3f   ; wire to the ready tree
+
+.tran 2p 12n
+
+* Half supply for the measures
+.csparam vhalf={vdd/2}
+
+.control
+set num_threads=1
+save ck outp outn topp topn
+echo "running comparator delay bench"
+run
+
+* Measure
+meas tran tdec_pos trig v(ck) val=$&vhalf rise=1 targ v(outn) val=$&vhalf fall=1
+meas tran tdec_neg trig v(ck) val=$&vhalf rise=2 targ v(outp) val=$&vhalf fall=1
+meas tran tdec_large trig v(ck) val=$&vhalf rise=3 targ v(outn) val=$&vhalf fall=2
+meas tran treset trig v(ck) val=$&vhalf fall=1 targ v(outn) val=$&vhalf rise=1
+meas tran loser_pos min v(outp) from=1.6n to=3n
+meas tran loser_neg min v(outn) from=5.6n to=7n
+meas tran vtopn_large find v(topn) at=9.55n
+meas tran vtopp_large find v(topp) at=9.55n
+let decision_1mv_ps = tdec_pos*1e12
+let decision_1mv_neg_ps = tdec_neg*1e12
+let decision_800mv_ps = tdec_large*1e12
+let reset_ps = treset*1e12
+let alpha = (vtopn_large - vtopp_large)/0.8
+echo "decision_1mv_ps = $&decision_1mv_ps"
+echo "decision_1mv_neg_ps = $&decision_1mv_neg_ps"
+echo "decision_800mv_ps = $&decision_800mv_ps"
+echo "reset_ps = $&reset_ps"
+echo "loser_min_v = $&loser_pos"
+echo "loser_neg_min_v = $&loser_neg"
+echo "alpha = $&alpha"
+.endc
+.end

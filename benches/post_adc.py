@@ -1,0 +1,87 @@
+#!/usr/bin/env python3
+"""Figures of a whole-converter run"""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
+
+from ennsar3b import metrics, raw, record  # noqa: E402
+
+FIRST_SAMPLE_EDGE = 3
+SOURCES = [("vdd", "vdd"), ("vrefp", "refp_source"), ("vrefn", "refn_source")]
+
+
+def load(name):
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    print(f"reading {folder / (name + '.raw')}", flush=True)
+    return raw.read(folder / f"{name}.raw"), vdd, folder
+
+
+def write_codes(folder, conversions, first_index):
+    with open(folder / "codes.csv", "w") as file:
+        file.write("sample,edge_s,differential_v,code,valid,converted\n")
+        for index, item in enumerate(conversions):
+            file.write(f"{first_index + index},{item.edge:.6e},{item.differential:.6f},{item.code},{int(item.valid)},{int(item.converted)}\n")
+
+
+def sine(arguments):
+    vectors, vdd, folder = load("adc_sine")
+    quarter = int(float(os.environ.get("SIGNOFF_QUARTER", arguments.quarter)))
+
+    # Convert and judge the quarter's 16 samples
+    items = record.conversions(vectors, vdd, FIRST_SAMPLE_EDGE, 16)
+    write_codes(folder, items, 16 * quarter)
+    codes = [item.code for item in items]
+    print("codes:", " ".join(str(code) for code in codes))
+    print(f"code_error_lsb = {metrics.code_error_lsb(codes, [item.differential for item in items])}")
+    print(f"converted = {sum(item.converted for item in items)}")
+    print(f"margin_ns = {metrics.margin_ns([i.fall for i in items], [i.last_decision for i in items], [i.settled for i in items]):.4f}")
+    power = record.supply_power_mw(vectors, SOURCES, items[0].edge, items[-1].edge + (items[1].edge - items[0].edge))
+    print(f"power_mw = {power:.4f}")
+
+
+def ramp(arguments):
+    vectors, vdd, folder = load("adc_ramp")
+    quarter = int(float(os.environ.get("SIGNOFF_QUARTER", arguments.quarter)))
+
+    # Convert the 17 steps
+    items = record.conversions(vectors, vdd, FIRST_SAMPLE_EDGE, 17, plates=False)
+    write_codes(folder, items, 0)
+    codes = [item.code for item in items]
+    print("codes:", " ".join(str(code) for code in codes))
+    expected = range(16 * quarter, 16 * quarter + 16)
+    missing = metrics.missing_codes(codes, expected)
+    print(f"missing: {' '.join(str(code) for code in missing) or 'none'}")
+    print(f"missing_codes = {len(missing)}")
+    print(f"reversals = {metrics.reversals(codes)}")
+
+
+def ripple(arguments):
+    vectors, vdd, folder = load("adc_ripple")
+
+    # Five quiet conversions, then fifteen under ripple
+    items = record.conversions(vectors, vdd, FIRST_SAMPLE_EDGE, 20, plates=False)
+    write_codes(folder, items, 0)
+    codes = [item.code for item in items]
+    print("codes:", " ".join(str(code) for code in codes))
+    print(f"code_shift_lsb = {metrics.code_shift_lsb(codes[:5], codes[5:])}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=["sine", "ramp", "ripple"])
+    parser.add_argument("--quarter", default="0")
+    arguments = parser.parse_args()
+    try:
+        {"sine": sine, "ramp": ramp, "ripple": ripple}[arguments.bench](arguments)
+    except (raw.RawError, metrics.RecordError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,1 @@
+"""Measurements of the ennsar3b converter's simulated records."""
