@@ -1,11 +1,11 @@
 Design review
 =============
 
-The plan was reviewed twice before design work started, each time by reviewers who had no part in it
-and got only the requirements and the plan. They worked concrete cases through it and reported only
-faults that they could show. The table below keeps each finding, the fix that is now in the design, and
-the bench or run that covers it. Where that bench does not exist yet, the row says so, and the item stands
-in ``signoff/pending``.
+The plan of the converter was reviewed twice before design work started. Each review had only the
+requirements and the plan, worked concrete cases through the plan, and reported only faults that a
+failing case could show. The table keeps each finding, the fix that is now in the design, and the bench
+or run that covers it. Where that bench does not exist yet, the row says so, and the item stands in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -37,7 +37,8 @@ in ``signoff/pending``.
      - fatal
      - Cycle 1 fires from the sampling clock chain through a clock gate that the logic enables, the
        handshakes are combinational (tcomb), only the coarse word passes a register (tseq), and the
-       clock drive and ready tree are budgeted per step.
+       clock drive and ready tree are budgeted per step. done also drops the cycle-1 comparator clock
+       directly. The chain fits at tt and ff_cold but not yet at ss_hot and ss_cold.
      - ``adc_sine`` margin_ns and converted at every corner.
    * - 4
      - Early decisions kick the shared input for the late comparator, so the steps at codes 31 and 32
@@ -79,8 +80,9 @@ in ``signoff/pending``.
    * - 10
      - Top-plate switches to vcm cannot conduct at ss_cold with their gates at vdd.
      - fatal
-     - phi_top is boosted to about vcm + 0.85 vdd in track by one booster shared by the fourteen top
-       switches.
+     - phi_top is boosted to about 1.5 vdd in track by one booster shared by the fourteen top
+       switches, charged from vdd because the vcm divider cannot supply their gate charge. vcm is now
+       0.8 V, which also gives the comparator pair more overdrive.
      - ``sample_delay`` at ss_cold and ff_cold; ``adc_sine`` at ss_cold.
    * - 11
      - A gate-delay aperture cannot track tau, which is mostly the source resistance times cap_cmim.
