@@ -98,4 +98,4 @@ make test
 
 ## Simulation time
 
-One adc_sine quarter (17 conversions, 128 ns, about 1700 MOSFETs and 900 capacitor units) took 7.9 minutes on one core at tt, with eight such runs side by side on eight cores (`signoff sim signoff/ennsar3b.toml adc_sine --corner tt` with adc_ramp beside it, 2026-12-20). The whole sign-off run took 25.8 minutes of wall time on eight cores.
+One adc_sine quarter (17 conversions, 128 ns, about 1700 MOSFETs and 900 capacitor units) took 7.9 minutes on one core at tt, with eight such runs side by side on eight cores (`signoff sim signoff/ennsar3b.toml adc_sine --corner tt` with adc_ramp beside it, 2026-12-20). The whole sign-off run took 25.8 minutes of wall time on eight cores. `.ci/run` on a clean clone with an empty HOME, which installs the packages, builds the logic, runs `make test` and prints `signoff/pending`, took 30.5 minutes of wall time and 231 CPU-minutes on eight cores (2026-12-20), and ended in SIGNOFF OPEN with exit status 0.
