@@ -179,15 +179,6 @@ def test_settling_time_of_an_exponential():
     assert settled == pytest.approx(20e-12 * np.log(0.8 / 0.003), rel=1e-3)
 
 
-def test_worst_both_orders():
-    assert metrics.worst([1.0, 3.0, 2.0]) == 3.0
-    assert metrics.worst([2.0, 3.0, 1.0]) == 3.0
-    assert metrics.worst([36.1, 34.2], larger_is_worse=False) == 34.2
-    assert metrics.worst([34.2, 36.1], larger_is_worse=False) == 34.2
-    with pytest.raises(metrics.RecordError):
-        metrics.worst([])
-
-
 # Power
 def test_average_power_of_constant_and_pulsed_currents():
     time = np.linspace(0, 10e-9, 1001)

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from .converter import BITS, ideal_code
+from .converter import ideal_code
 
 
 class RecordError(ValueError):
@@ -128,17 +128,5 @@ def average_power_mw(time, supplies, start, end):
         current = np.asarray(current, dtype=float)
         if current.size != time.size:
             raise RecordError(f"current of {name} does not match the time points")
-        total += np.interp(grid, time, np.asarray(volts, dtype=float) * current if np.ndim(volts) else volts * current)
+        total += np.interp(grid, time, np.asarray(volts, dtype=float) * current)
     return float(np.trapezoid(total, grid) / (end - start) * 1e3)
-
-
-def worst(values, larger_is_worse=True):
-    """The worst of several figures, with a clear error when there are none."""
-    values = [float(value) for value in values]
-    if not values:
-        raise RecordError("no figures to pick the worst of")
-    return max(values) if larger_is_worse else min(values)
-
-
-__all__ = ["BITS", "RecordError", "average_power_mw", "code_error_lsb", "code_errors", "code_shift_lsb", "crossings",
-           "margin_ns", "missing_codes", "reversals", "settling_time", "sndr_db", "value_at", "worst"]
