@@ -38,7 +38,7 @@ Every figure below is from a transistor-level simulation of the schematic with e
 
 Each figure is the worst of the bench's runs at that corner, from `signoff run signoff/ennsar3b.toml` of 2026-12-20, which took 25.8 minutes of wall time and 199 CPU-minutes on eight cores. At ss_hot and ss_cold the first cut does not fit the second cycle into the conversion window, so the fine word is forced in every conversion. The ripple bench there converts its mid-code input to 39 instead of 32 every time, and its shift of 0 LSB only shows that the wrong code does not move.
 
-The SNDR of the 64-sample sine record at tt, taken from the four adc_sine quarters by `make sine` on 2026-12-20, is 35.9 dB on transistors. The block benches' own rows (sampling delay, sampler stress, DAC settling, comparator delay, ready and clock delays) and their figures are listed in `signoff/pending`, where every row that is not met stands with its reason.
+The SNDR of the 64-sample sine record at tt, taken from the four adc_sine quarters of 2026-12-20 by `benches/sine_record.py`, the last step of `make sine`, is 35.9 dB on transistors. The block benches' own rows (sampling delay, sampler stress, DAC settling, comparator delay, ready and clock delays) and their figures are listed in `signoff/pending`, where every row that is not met stands with its reason.
 
 ![Codes of the 64-sample sine record against the input at the sampling edge, tt](doc/plots/sine_codes_tt.png)
 

@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while the first-cut circuits were built and assembled, with its cause and its fix. Figures name the bench and corner that gave them, all on the schematic.
+Each entry is a failure met while the first-cut circuits were built and assembled, with its cause and its fix. Figures name the bench and corner that gave them, all on the schematic. Where an entry says "a short adc_sine run", the figure came from a copy of adc_sine at tt cut to three to six clock periods, with the internal nodes that the entry names saved and read after the run. Those copies and their reading are not kept in the project; the sign-off run of 2026-12-20 repeats the adc_sine figures that matter on the full record.
 
 ## The comparator misses its decision-time budget at the slow corners
 
@@ -24,19 +24,23 @@ The first drivers had a NAND and NOR predriver per plate and a two-inverter buff
 
 ## The operating point of the whole converter does not converge
 
-The bootstrap capacitors, the phi_top booster and the top plates have no DC path, and the operating point ended in "timestep too small" after four minutes. The converter benches start with uic and preset only vcm, whose 2 pF decoupling behind 40 kohm would otherwise take 80 ns to charge. Two clock periods under reset come before the settling conversion, so every boosted node has been through a full track and hold before the first sample that counts.
+The bootstrap capacitors, the phi_top booster and the top plates have no DC path, and the operating point ended in "timestep too small" after four minutes. The converter benches start with uic and preset only vcm, whose 2 pF decoupling behind 40 kohm would otherwise take 80 ns to charge. Two clock periods under reset come before the settling conversion, so every boosted node has been through a full track and hold before the first sample that counts. A short adc_sine run at tt with the default tolerance then stopped 32.5 ns in with a time step too small, in track. Every node of the converter benches now has a 1 Tohm path to ground (`rshunt`), and the same run went through.
+
+## The staircase as a B-source stalled the simulator
+
+The first adc_ramp drew its staircase with a behavioural source built from floor() and min(), whose kinks carry no breakpoints. Its four quarters were still running after 35 minutes, where an adc_sine quarter takes eight. The staircase is now a PWL source with a 100 ps edge on every step, halved into the two input sides by controlled sources, and a quarter takes about eight minutes.
 
 ## The bottom plates tracked the input for only 1.5 ns of the 3.3 ns track phase
 
-In the first assembled run (adc_sine, tt) the legs turned on about 1.8 ns after the falling edge. The bootstrap's pass PMOS is switched by pulling its gate (pgate) down through a 1.5 um cascode and kick device, against a 3 um PMOS that holds pgate on the boost capacitor's top plate until the boosted gate rises. The pull-down lost that fight for over a nanosecond. The cascode and kick device are now 6 um each, and the legs are on 0.7 ns after the falling edge.
+In a short adc_sine run at tt the legs turned on about 1.8 ns after the falling edge. The bootstrap's pass PMOS is switched by pulling its gate (pgate) down through a 1.5 um cascode and kick device, against a 3 um PMOS that holds pgate on the boost capacitor's top plate until the boosted gate rises. The pull-down lost that fight for over a nanosecond. The cascode and kick device are now 6 um each, and the legs are on 0.7 ns after the falling edge.
 
 ## The input time constant is 0.3 ns, not 0.15 ns
 
-With every DAC on the input, the source resistance of 100 ohm sees about 2.7 pF per side, not the 1.4 pF of the DAC units alone: the drain junctions of the drivers and legs on every bottom plate add about 1 pF and the bootstrap 0.2 pF. The source voltage reached the input pin 270 ps late (adc_sine, tt). With the replica aperture delay as first drawn, the held value equalled the source 145 ps before the sampling edge, which is 2 LSB near the zero crossings. The drivers' output devices are now drawn as two fingers around a shared drain, and the replica is an rppd of 0.5 by 5 um into 40 fF of cap_cmim, so the top plates open 363 ps after the edge and the held value equals the source 15 ps after it (tt). The replica was set on the whole converter at tt only. The aperture error at the other corners is in the code_error figures of adc_sine and in sample_delay.
+With every DAC on the input, the source resistance of 100 ohm sees about 2.7 pF per side, not the 1.4 pF of the DAC units alone: the drain junctions of the drivers and legs on every bottom plate add about 1 pF and the bootstrap 0.2 pF. In a short adc_sine run at tt the source voltage reached the input pin 270 ps late, and with the replica aperture delay as first drawn the held value, read from the bottom plates when phi_top fell through 1.1 V, equalled the source 145 ps before the sampling edge, which is 2 LSB near the zero crossings. The drivers' output devices are now drawn as two fingers around a shared drain, and the replica is an rppd of 0.5 by 5 um into 40 fF of cap_cmim, so in a short adc_sine run at tt the top plates open 363 ps after the edge and the held value equals the source 15 ps after it. The full record then gives a code error of 1 LSB at tt in the sign-off run. The replica was set on the whole converter at tt only. The aperture error at the other corners is in the code_error figures of adc_sine and in sample_delay.
 
 ## The conversion did not fit the window at tt
 
-With the drivers enabled after the legs had turned off, the last cycle-2 decision came 3.45 ns after the sampling edge at tt, after the falling edge, and undecided fine comparators were forced. Four changes brought it to about 3.0 ns. The drivers are now enabled from the aperture signal trk, because the sample is held on the floating top plates from the aperture on and the bottom plates may move while the legs turn off. vcm was raised from 0.675 V to 0.8 V, which gives the comparator pair more overdrive, while the top plates stay between 0.2 and 1.4 V over the input range. done now also gates the cycle-1 comparator clock directly, so ck falls without waiting tcomb for en1. The latch reset PMOS of the comparator were widened from 1.5 to 3 um. The margin at tt is 0.34 ns against 0.6 ns (adc_sine, tt), and the row stays open.
+With the drivers enabled after the legs had turned off, the last cycle-2 decision came 3.45 ns after the sampling edge in a short adc_sine run at tt, after the falling edge, and undecided fine comparators were forced. Four changes brought it to about 3.0 ns, which the margin of 0.34 ns in the sign-off run confirms. The drivers are now enabled from the aperture signal trk, because the sample is held on the floating top plates from the aperture on and the bottom plates may move while the legs turn off. vcm was raised from 0.675 V to 0.8 V, which gives the comparator pair more overdrive, while the top plates stay between 0.2 and 1.4 V over the input range. done now also gates the cycle-1 comparator clock directly, so ck falls without waiting tcomb for en1. The latch reset PMOS of the comparator were widened from 1.5 to 3 um. The margin stays short of 0.6 ns, and the row stays open.
 
 ## The logic skipped cycle 2 when all comparators decided together
 
@@ -52,7 +56,7 @@ The analog blocks and the references take 3.40 mW at tt against 3 mW (adc_sine, 
 
 ## The whole converter simulated ten times slower than planned
 
-The first assembled run (48 ns of adc_sine at tt) took 28 s of CPU per ns of simulated time, against a budget of 3.4 s. Three causes were found in ngspice's own statistics: XSPICE cuts trtol to 1 when a code model is present, the Sparse 1.3 solver was used, and the 10 ps print step also capped the time step at 10 ps. The benches now use KLU, `set xtrtol=7` and a 100 ps maximum step, and the drivers were cut down as above.
+The first assembled run, a short adc_sine run of 48 ns at tt, took 28 s of CPU per ns of simulated time, against a budget of 3.4 s. Three causes were found in ngspice's own statistics: XSPICE cuts trtol to 1 when a code model is present, the Sparse 1.3 solver was used, and the 10 ps print step also capped the time step at 10 ps. The benches now use KLU, `set xtrtol=7` and a 100 ps maximum step, and the drivers were cut down as above.
 
 ## The logic model cannot have one 114-bit output
 
