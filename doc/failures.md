@@ -24,7 +24,7 @@ The first drivers had a NAND and NOR predriver per plate and a two-inverter buff
 
 ## The operating point of the whole converter does not converge
 
-The bootstrap capacitors, the phi_top booster and the top plates have no DC path, and the operating point ended in "timestep too small" after four minutes. The converter benches start with uic and preset only vcm, whose 2 pF decoupling behind 40 kohm would otherwise take 80 ns to charge. Two clock periods under reset come before the settling conversion, so every boosted node has been through a full track and hold before the first sample that counts. A short adc_sine run at tt with the default tolerance then stopped 32.5 ns in with a time step too small, in track. Every node of the converter benches now has a 1 Tohm path to ground (`rshunt`), and the same run went through.
+The bootstrap capacitors, the phi_top booster and the top plates have no DC path, and the operating point ended in "timestep too small" after four minutes. The converter benches start with uic and preset only vcm, whose 2 pF decoupling behind the 46 kohm divider would otherwise take about 90 ns to charge. Two clock periods under reset come before the settling conversion, so every boosted node has been through a full track and hold before the first sample that counts. A short adc_sine run at tt with the default tolerance then stopped 32.5 ns in with a time step too small, in track. Every node of the converter benches now has a 1 Tohm path to ground (`rshunt`), and the same run went through.
 
 ## The staircase as a B-source stalled the simulator
 
