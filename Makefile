@@ -5,11 +5,28 @@ COSIM := $(BUILD)/cosim
 COSIM_LIB := $(COSIM)/sar_ctrl.so
 RTL := rtl/sar_ctrl.sv
 
-.PHONY: all rtl logic-test python-test signoff test sine clean
+.PHONY: all rtl gds power-top python-deps logic-test python-test signoff test sine crossings power clean
 
-all: rtl
+all: rtl power-top gds
 
 rtl: $(COSIM_LIB)
+
+# Draw the comparator slice
+# The script also writes the slice's schematic without the estimated wire loads, which LVS
+# compares against.
+PYTHON_EXE ?= /opt/eda/bin/python3
+SLICE_GDS := $(BUILD)/gds/slice.gds
+gds: $(SLICE_GDS)
+
+$(SLICE_GDS): layout/slice.py cells/slice.sp cells/dac_array.sp cells/comparator.sp
+	$(PYTHON_EXE) layout/slice.py --gds $@ --schematic $(BUILD)/work/layout/slice_schematic.sp
+
+# Copy the top with metered block supplies for adc_power
+POWER_TOP := $(BUILD)/power/ennsar3b_power.sp
+power-top: $(POWER_TOP)
+
+$(POWER_TOP): cells/ennsar3b.sp benches/power_top.py
+	python3 benches/power_top.py cells/ennsar3b.sp $@
 
 # Build the d_cosim library in a fresh folder, because vlnggen refuses to run
 # beside a stale inputs.h. vlnggen names its library only after a .v source,
@@ -23,14 +40,18 @@ $(COSIM_LIB): $(RTL)
 	@test -f $@ || (tail -40 $(COSIM)/vlnggen.log; echo "vlnggen made no library"; false)
 	@echo "built $@"
 
+# Install the Python packages of the measurements and plots
+python-deps:
+	PIP_ROOT_USER_ACTION=ignore python3 -m pip install -q -r requirements.txt
+
 logic-test:
 	@tests/logic/run_tests.sh
 
-python-test:
+python-test: python-deps
 	python3 -m pytest -q tests
 
 # Sign off every configuration in signoff/
-signoff: rtl
+signoff: rtl gds power-top
 	@for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    echo "signoff run $$config"; \
@@ -40,10 +61,25 @@ signoff: rtl
 test: python-test logic-test signoff
 
 # Convert the 64-sample sine record at one corner and plot it
+# signoff sim exits non-zero when a figure misses its row, and the record is still wanted
+# then, so its status is ignored here. sine_record.py fails when a quarter did not run.
 CORNER ?= tt
-sine: rtl
-	signoff sim signoff/ennsar3b.toml adc_sine --corner $(CORNER)
+sine: rtl python-deps
+	-signoff sim signoff/ennsar3b.toml adc_sine --corner $(CORNER)
 	python3 benches/sine_record.py $(BUILD)/signoff/ennsar3b.sim.adc_sine/spec/adc_sine --corner $(CORNER) --plot $(BUILD)/sine_codes.png
 
+# Run each block's shortest bench at the crossings of the specification's ranges
+# Outside CI; the figures go to $(BUILD)/crossings/spec/table.md and doc/crossings.md.
+CROSSING_CORNERS := ss_cold_bcs,ff_hot_low_wcs,tt_wcs,tt_bcs
+CROSSING_BENCHES := sample_delay boot_stress dac_settle cmp_delay cmp_metastable ready_delay vcm_steady
+crossings: rtl
+	-signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j 4 --out $(BUILD)/crossings
+	@test -f $(BUILD)/crossings/spec/table.md || (echo "the crossings made no table"; false)
+	@cat $(BUILD)/crossings/spec/table.md
+
+# Each block's share of the power at one corner
+power: rtl power-top
+	signoff sim signoff/ennsar3b.toml adc_power --corner $(CORNER)
+
 clean:
-	rm -rf $(COSIM) $(BUILD)/logic-test
+	rm -rf $(COSIM) $(BUILD)/logic-test $(BUILD)/power

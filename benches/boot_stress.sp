@@ -25,37 +25,56 @@ rinn vinn_src vinn 100
 rhi vdd hi 100
 rlo lo 0 100
 
-* Comparator held in reset
+* Comparators held in reset
 rck ck 0 100
 
 * Sampling clocks and bootstrapped gates
-xsampclk clk vcm phi_top phi_trk en_drv held tmo1 vdd 0 sampclk
+xsampclk clk vcm phi_top phi_trk en_drv held tmo1 trk vdd 0 sampclk
 xbootp vinp gp phi_trk vdd 0 bootstrap
 xbootn vinn gn phi_trk vdd 0 bootstrap
 
-* One DAC on the DAC 1 cycle-1 bits, the largest top-plate swing
-xdrv1 hi lo lo lo lo lo lo lo lo lo lo lo lo lo lo en_drv gp gn vinp vinn bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bp10 bp11 bp12 bp13 bp14 bn0 bn1 bn2 bn3 bn4 bn5 bn6 bn7 bn8 bn9 bn10 bn11 bn12 bn13 bn14 refp refn vdd 0 dac_driver
-xslice1 bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bp10 bp11 bp12 bp13 bp14 bn0 bn1 bn2 bn3 bn4 bn5 bn6 bn7 bn8 bn9 bn10 bn11 bn12 bn13 bn14 phi_top vcm ck outp outn vdd 0 slice
+* Seven DACs on their cycle-1 bits
+xdrv1 hi lo lo lo lo lo lo lo en_drv gp gn vinp vinn bp1_0 bp1_1 bp1_2 bp1_3 bp1_4 bp1_5 bp1_6 bpu1 bpz1 bn1_0 bn1_1 bn1_2 bn1_3 bn1_4 bn1_5 bn1_6 bnu1 bnz1 refp refn vdd 0 dac_driver units=1
+xslice1 bp1_0 bp1_1 bp1_2 bp1_3 bp1_4 bp1_5 bp1_6 bpu1 bpz1 bpz1 bpz1 bpz1 bpz1 bpz1 bpz1 bn1_0 bn1_1 bn1_2 bn1_3 bn1_4 bn1_5 bn1_6 bnu1 bnz1 bnz1 bnz1 bnz1 bnz1 bnz1 bnz1 phi_top vcm ck outp1 outn1 dec1 vdd 0 slice
+xdrv2 hi hi lo lo lo lo lo lo en_drv gp gn vinp vinn bp2_0 bp2_1 bp2_2 bp2_3 bp2_4 bp2_5 bp2_6 bpu2 bpz2 bn2_0 bn2_1 bn2_2 bn2_3 bn2_4 bn2_5 bn2_6 bnu2 bnz2 refp refn vdd 0 dac_driver units=2
+xslice2 bp2_0 bp2_1 bp2_2 bp2_3 bp2_4 bp2_5 bp2_6 bpu2 bpu2 bpz2 bpz2 bpz2 bpz2 bpz2 bpz2 bn2_0 bn2_1 bn2_2 bn2_3 bn2_4 bn2_5 bn2_6 bnu2 bnu2 bnz2 bnz2 bnz2 bnz2 bnz2 bnz2 phi_top vcm ck outp2 outn2 dec2 vdd 0 slice
+xdrv3 hi hi hi lo lo lo lo lo en_drv gp gn vinp vinn bp3_0 bp3_1 bp3_2 bp3_3 bp3_4 bp3_5 bp3_6 bpu3 bpz3 bn3_0 bn3_1 bn3_2 bn3_3 bn3_4 bn3_5 bn3_6 bnu3 bnz3 refp refn vdd 0 dac_driver units=3
+xslice3 bp3_0 bp3_1 bp3_2 bp3_3 bp3_4 bp3_5 bp3_6 bpu3 bpu3 bpu3 bpz3 bpz3 bpz3 bpz3 bpz3 bn3_0 bn3_1 bn3_2 bn3_3 bn3_4 bn3_5 bn3_6 bnu3 bnu3 bnu3 bnz3 bnz3 bnz3 bnz3 bnz3 phi_top vcm ck outp3 outn3 dec3 vdd 0 slice
+xdrv4 hi hi hi hi lo lo lo lo en_drv gp gn vinp vinn bp4_0 bp4_1 bp4_2 bp4_3 bp4_4 bp4_5 bp4_6 bpu4 bpz4 bn4_0 bn4_1 bn4_2 bn4_3 bn4_4 bn4_5 bn4_6 bnu4 bnz4 refp refn vdd 0 dac_driver units=4
+xslice4 bp4_0 bp4_1 bp4_2 bp4_3 bp4_4 bp4_5 bp4_6 bpu4 bpu4 bpu4 bpu4 bpz4 bpz4 bpz4 bpz4 bn4_0 bn4_1 bn4_2 bn4_3 bn4_4 bn4_5 bn4_6 bnu4 bnu4 bnu4 bnu4 bnz4 bnz4 bnz4 bnz4 phi_top vcm ck outp4 outn4 dec4 vdd 0 slice
+xdrv5 hi hi hi hi hi lo lo lo en_drv gp gn vinp vinn bp5_0 bp5_1 bp5_2 bp5_3 bp5_4 bp5_5 bp5_6 bpu5 bpz5 bn5_0 bn5_1 bn5_2 bn5_3 bn5_4 bn5_5 bn5_6 bnu5 bnz5 refp refn vdd 0 dac_driver units=5
+xslice5 bp5_0 bp5_1 bp5_2 bp5_3 bp5_4 bp5_5 bp5_6 bpu5 bpu5 bpu5 bpu5 bpu5 bpz5 bpz5 bpz5 bn5_0 bn5_1 bn5_2 bn5_3 bn5_4 bn5_5 bn5_6 bnu5 bnu5 bnu5 bnu5 bnu5 bnz5 bnz5 bnz5 phi_top vcm ck outp5 outn5 dec5 vdd 0 slice
+xdrv6 hi hi hi hi hi hi lo lo en_drv gp gn vinp vinn bp6_0 bp6_1 bp6_2 bp6_3 bp6_4 bp6_5 bp6_6 bpu6 bpz6 bn6_0 bn6_1 bn6_2 bn6_3 bn6_4 bn6_5 bn6_6 bnu6 bnz6 refp refn vdd 0 dac_driver units=6
+xslice6 bp6_0 bp6_1 bp6_2 bp6_3 bp6_4 bp6_5 bp6_6 bpu6 bpu6 bpu6 bpu6 bpu6 bpu6 bpz6 bpz6 bn6_0 bn6_1 bn6_2 bn6_3 bn6_4 bn6_5 bn6_6 bnu6 bnu6 bnu6 bnu6 bnu6 bnu6 bnz6 bnz6 phi_top vcm ck outp6 outn6 dec6 vdd 0 slice
+xdrv7 hi hi hi hi hi hi hi lo en_drv gp gn vinp vinn bp7_0 bp7_1 bp7_2 bp7_3 bp7_4 bp7_5 bp7_6 bpu7 bpz7 bn7_0 bn7_1 bn7_2 bn7_3 bn7_4 bn7_5 bn7_6 bnu7 bnz7 refp refn vdd 0 dac_driver units=7
+xslice7 bp7_0 bp7_1 bp7_2 bp7_3 bp7_4 bp7_5 bp7_6 bpu7 bpu7 bpu7 bpu7 bpu7 bpu7 bpu7 bpz7 bn7_0 bn7_1 bn7_2 bn7_3 bn7_4 bn7_5 bn7_6 bnu7 bnu7 bnu7 bnu7 bnu7 bnu7 bnu7 bnz7 phi_top vcm ck outp7 outn7 dec7 vdd 0 slice
 
-* Legs, capacitors and top switches of the other six DACs
-* Each side carries 42 legs of 2 um and 48 of 0.25 um, drawn here as two wide devices
-* on the other DACs' bottom-plate capacitance.
-xlegp8 vinp gp restp8 0 sg13_lv_nmos w=84u l=0.13u
-xlegp1 vinp gp restp1 0 sg13_lv_nmos w=12u l=0.13u
-xlegn8 vinn gn restn8 0 sg13_lv_nmos w=84u l=0.13u
-xlegn1 vinn gn restn1 0 sg13_lv_nmos w=12u l=0.13u
-xcrestp8 restp8 resttopp cap_cmim w=25.9u l=25.9u   ; six DACs of 168 fF
-xcrestp1 restp1 resttopp cap_cmim w=9.8u l=9.8u   ; six DACs of 24 fF
-xcrestn8 restn8 resttopn cap_cmim w=25.9u l=25.9u
-xcrestn1 restn1 resttopn cap_cmim w=9.8u l=9.8u
-xswrestp resttopp phi_top vcm 0 sg13_lv_nmos w=48u l=0.13u
-xswrestn resttopn phi_top vcm 0 sg13_lv_nmos w=48u l=0.13u
+* Logic inputs on the clock outputs
+ctrk trk 0 5f
+cheld held 0 5f
+ctmo1 tmo1 0 5f
 
 * Give the dynamic nodes of the boosters a DC path, or the operating point fails.
 .options rshunt=1e12
 
+* Start the floating top plates at vcm
+* In hold at time zero the top plates have no DC path, and from the operating point's
+* level they pull vcm 0.3 V down at the first track, which takes the divider 20 ns to undo.
+.ic v(vcm)=0.8
+.ic v(xslice1.topp)=0.8 v(xslice1.topn)=0.8
+.ic v(xslice2.topp)=0.8 v(xslice2.topn)=0.8
+.ic v(xslice3.topp)=0.8 v(xslice3.topn)=0.8
+.ic v(xslice4.topp)=0.8 v(xslice4.topn)=0.8
+.ic v(xslice5.topp)=0.8 v(xslice5.topn)=0.8
+.ic v(xslice6.topp)=0.8 v(xslice6.topn)=0.8
+.ic v(xslice7.topp)=0.8 v(xslice7.topn)=0.8
+
+.csparam vhalf={vdd/2}
+.csparam legon={0.6*vdd}
+
 .control
 set num_threads=1
+echo "running boot_stress"
 tran 5p 12.5n
 
 * Take the largest gate-to-channel and drain-to-source voltage of every device that
@@ -107,15 +126,23 @@ let boot = (boot + x + abs(boot - x))/2
 let x = vecmax(abs(v(gn) - v(vinn)))
 let boot = (boot + x + abs(boot - x))/2
 
-* Legs
+* Legs of every plate
 let leg = 0
+foreach plate bp1_0 bp1_1 bp1_2 bp1_3 bp1_4 bp1_5 bp1_6 bpu1 bpz1 bp7_0 bpu7 bpz7
+  let x = vecmax(abs(v(gp) - v($plate)))
+  let leg = (leg + x + abs(leg - x))/2
+  let x = vecmax(abs(v(vinp) - v($plate)))
+  let leg = (leg + x + abs(leg - x))/2
+end
+foreach plate bn1_0 bn1_1 bn1_2 bn1_3 bn1_4 bn1_5 bn1_6 bnu1 bnz1 bn7_0 bnu7 bnz7
+  let x = vecmax(abs(v(gn) - v($plate)))
+  let leg = (leg + x + abs(leg - x))/2
+  let x = vecmax(abs(v(vinn) - v($plate)))
+  let leg = (leg + x + abs(leg - x))/2
+end
 let x = vecmax(abs(v(gp) - v(vinp)))
 let leg = (leg + x + abs(leg - x))/2
-let x = vecmax(abs(v(gp) - v(bp0)))
-let leg = (leg + x + abs(leg - x))/2
 let x = vecmax(abs(v(gn) - v(vinn)))
-let leg = (leg + x + abs(leg - x))/2
-let x = vecmax(abs(v(gn) - v(bn0)))
 let leg = (leg + x + abs(leg - x))/2
 
 * Top-switch booster
@@ -141,14 +168,39 @@ let booster = (booster + x + abs(booster - x))/2
 let x = vecmax(abs(v(phi_top) - v(xsampclk.topmid)))
 let booster = (booster + x + abs(booster - x))/2
 
-* Top switches
+* Top switches of every slice
 let topswitch = 0
-let x = vecmax(abs(v(phi_top) - v(xslice1.topp)))
-let topswitch = (topswitch + x + abs(topswitch - x))/2
 let x = vecmax(abs(v(phi_top) - v(vcm)))
+let topswitch = (topswitch + x + abs(topswitch - x))/2
+let x = vecmax(abs(v(phi_top) - v(xslice1.topp)))
 let topswitch = (topswitch + x + abs(topswitch - x))/2
 let x = vecmax(abs(v(phi_top) - v(xslice1.topn)))
 let topswitch = (topswitch + x + abs(topswitch - x))/2
+let x = vecmax(abs(v(phi_top) - v(xslice2.topp)))
+let topswitch = (topswitch + x + abs(topswitch - x))/2
+let x = vecmax(abs(v(phi_top) - v(xslice2.topn)))
+let topswitch = (topswitch + x + abs(topswitch - x))/2
+let x = vecmax(abs(v(phi_top) - v(xslice3.topp)))
+let topswitch = (topswitch + x + abs(topswitch - x))/2
+let x = vecmax(abs(v(phi_top) - v(xslice3.topn)))
+let topswitch = (topswitch + x + abs(topswitch - x))/2
+let x = vecmax(abs(v(phi_top) - v(xslice4.topp)))
+let topswitch = (topswitch + x + abs(topswitch - x))/2
+let x = vecmax(abs(v(phi_top) - v(xslice4.topn)))
+let topswitch = (topswitch + x + abs(topswitch - x))/2
+let x = vecmax(abs(v(phi_top) - v(xslice5.topp)))
+let topswitch = (topswitch + x + abs(topswitch - x))/2
+let x = vecmax(abs(v(phi_top) - v(xslice5.topn)))
+let topswitch = (topswitch + x + abs(topswitch - x))/2
+let x = vecmax(abs(v(phi_top) - v(xslice6.topp)))
+let topswitch = (topswitch + x + abs(topswitch - x))/2
+let x = vecmax(abs(v(phi_top) - v(xslice6.topn)))
+let topswitch = (topswitch + x + abs(topswitch - x))/2
+let x = vecmax(abs(v(phi_top) - v(xslice7.topp)))
+let topswitch = (topswitch + x + abs(topswitch - x))/2
+let x = vecmax(abs(v(phi_top) - v(xslice7.topn)))
+let topswitch = (topswitch + x + abs(topswitch - x))/2
+
 let stress_v = (boot + leg + abs(boot - leg))/2
 let stress_v = (stress_v + booster + abs(stress_v - booster))/2
 let stress_v = (stress_v + topswitch + abs(stress_v - topswitch))/2
@@ -157,9 +209,15 @@ echo "stress_boot_v = $&boot"
 echo "stress_leg_v = $&leg"
 echo "stress_booster_v = $&booster"
 echo "stress_topswitch_v = $&topswitch"
+let x = vecmax(v(gp) - v(xbootp.mid))
+let y = vecmax(v(gn) - v(xbootn.mid))
+let stress_cascode_v = (x + y + abs(x - y))/2
+echo "stress_cascode_v = $&stress_cascode_v"
 
 * Check that the wells on the boosted nodes and the n+ nodes that swing stay reverse-biased
-let well = vecmax(v(gp) - v(xbootp.top))
+let well = 0
+let x = vecmax(v(gp) - v(xbootp.top))
+let well = (well + x + abs(well - x))/2
 let x = vecmax(v(xbootp.pgate) - v(xbootp.top))
 let well = (well + x + abs(well - x))/2
 let x = vecmax(v(gn) - v(xbootn.top))
@@ -170,17 +228,53 @@ let x = vecmax(v(phi_top) - v(xsampclk.ctop))
 let well = (well + x + abs(well - x))/2
 let x = vecmax(v(xsampclk.bgate) - v(xsampclk.ctop))
 let well = (well + x + abs(well - x))/2
-echo "well_forward_v = $&well"
+let well_forward_v = (well + abs(well))/2
+echo "well_forward_v = $&well_forward_v"
 let nplus = vecmin(v(xbootp.bottom))
 let x = vecmin(v(xbootn.bottom))
+let nplus = (nplus + x - abs(nplus - x))/2
+let x = vecmin(v(xsampclk.bgate))
 let nplus = (nplus + x - abs(nplus - x))/2
 let x = vecmin(v(xslice1.topp))
 let nplus = (nplus + x - abs(nplus - x))/2
 let x = vecmin(v(xslice1.topn))
 let nplus = (nplus + x - abs(nplus - x))/2
-let x = vecmin(v(xsampclk.bgate))
+let x = vecmin(v(xslice2.topp))
 let nplus = (nplus + x - abs(nplus - x))/2
-let nplus_forward_v = -nplus
+let x = vecmin(v(xslice2.topn))
+let nplus = (nplus + x - abs(nplus - x))/2
+let x = vecmin(v(xslice3.topp))
+let nplus = (nplus + x - abs(nplus - x))/2
+let x = vecmin(v(xslice3.topn))
+let nplus = (nplus + x - abs(nplus - x))/2
+let x = vecmin(v(xslice4.topp))
+let nplus = (nplus + x - abs(nplus - x))/2
+let x = vecmin(v(xslice4.topn))
+let nplus = (nplus + x - abs(nplus - x))/2
+let x = vecmin(v(xslice5.topp))
+let nplus = (nplus + x - abs(nplus - x))/2
+let x = vecmin(v(xslice5.topn))
+let nplus = (nplus + x - abs(nplus - x))/2
+let x = vecmin(v(xslice6.topp))
+let nplus = (nplus + x - abs(nplus - x))/2
+let x = vecmin(v(xslice6.topn))
+let nplus = (nplus + x - abs(nplus - x))/2
+let x = vecmin(v(xslice7.topp))
+let nplus = (nplus + x - abs(nplus - x))/2
+let x = vecmin(v(xslice7.topn))
+let nplus = (nplus + x - abs(nplus - x))/2
+let nplus_forward_v = (abs(nplus) - nplus)/2
 echo "nplus_forward_v = $&nplus_forward_v"
+
+* Legs on after the track edge, with each gate 0.6 vdd above its input
+meas tran t_trk_rise when v(trk)=vhalf rise=2
+let overdrive_p = v(gp) - v(vinp)
+let overdrive_n = v(gn) - v(vinn)
+meas tran t_gp_on when overdrive_p=legon rise=2
+meas tran t_gn_on when overdrive_n=legon rise=2
+let legs_on_ps = (t_gp_on - t_trk_rise)*1e12
+let x = (t_gn_on - t_trk_rise)*1e12
+let legs_on_ps = (legs_on_ps + x + abs(legs_on_ps - x))/2
+echo "legs_on_ps = $&legs_on_ps"
 .endc
 .end

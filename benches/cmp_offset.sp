@@ -26,17 +26,19 @@ vck cksrc 0 pwl(0 0 1.6n 0 1.7n {vdd})
 rck cksrc ck 100
 
 * Slice under test
-xs bp bp bp bp bp bp bp bp bp bp bp bp bp bp bp bn bn bn bn bn bn bn bn bn bn bn bn bn bn bn phi_top vcm ck outp outn vdd 0 slice
+xs bp bp bp bp bp bp bp bp bp bp bp bp bp bp bp bn bn bn bn bn bn bn bn bn bn bn bn bn bn bn phi_top vcm ck outp outn dec vdd 0 slice
 
 * Output loads
 xrdyp1 rdy outp vdd vdd sg13_lv_pmos w=3.5u l=0.13u
 xrdyp2 rdy outn vdd vdd sg13_lv_pmos w=3.5u l=0.13u
 xrdyn1 rdy outp mid 0 sg13_lv_nmos w=4u l=0.13u
 xrdyn2 mid outn 0 0 sg13_lv_nmos w=4u l=0.13u
-xlogpn decp outp 0 0 sg13_lv_nmos w=0.5u l=0.13u
-xlogpp decp outp vdd vdd sg13_lv_pmos w=1u l=0.13u
-xlognn decn outn 0 0 sg13_lv_nmos w=0.5u l=0.13u
-xlognp decn outn vdd vdd sg13_lv_pmos w=1u l=0.13u
+crdy rdy 0 3f
+cwoutp outp 0 5f
+cwoutn outn 0 5f
+xlogn decl dec 0 0 sg13_lv_nmos w=0.5u l=0.13u
+xlogp decl dec vdd vdd sg13_lv_pmos w=1u l=0.13u
+cwdec dec 0 5f
 
 .control
 set num_threads=1

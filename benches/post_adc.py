@@ -39,7 +39,7 @@ def sine(arguments):
     print("codes:", " ".join(str(code) for code in codes))
     print(f"code_error_lsb = {metrics.code_error_lsb(codes, [item.differential for item in items])}")
     print(f"converted = {sum(item.converted for item in items)}")
-    print(f"margin_ns = {metrics.margin_ns([i.fall for i in items], [i.last_decision for i in items], [i.settled for i in items]):.4f}")
+    print(f"margin_ns = {metrics.margin_ns([i.end for i in items], [i.last_decision for i in items], [i.settled for i in items]):.4f}")
     power = record.supply_power_mw(vectors, SOURCES, items[0].edge, items[-1].edge + (items[1].edge - items[0].edge))
     print(f"power_mw = {power:.4f}")
 
@@ -71,13 +71,39 @@ def ripple(arguments):
     print(f"code_shift_lsb = {metrics.code_shift_lsb(codes[:5], codes[5:])}")
 
 
+def skew(arguments):
+    vectors, vdd, folder = load("adc_skew")
+
+    # Six mid-code inputs, c2 ahead of its bits
+    items = record.conversions(vectors, vdd, FIRST_SAMPLE_EDGE, 6)
+    write_codes(folder, items, 0)
+    codes = [item.code for item in items]
+    differential = [item.differential for item in items]
+    print("codes:", " ".join(str(code) for code in codes))
+    print(f"wrong_codes = {sum(error != 0 for error in metrics.code_errors(codes, differential))}")
+    print(f"code_error_lsb = {metrics.code_error_lsb(codes, differential)}")
+    print(f"converted = {sum(item.converted for item in items)}")
+
+
+def threshold(arguments):
+    vectors, vdd, folder = load("adc_threshold")
+
+    # Two inputs on a coarse threshold, two on a fine one
+    items = record.conversions(vectors, vdd, FIRST_SAMPLE_EDGE, 4)
+    write_codes(folder, items, 0)
+    codes = [item.code for item in items]
+    print("codes:", " ".join(str(code) for code in codes))
+    print(f"code_error_lsb = {metrics.code_error_lsb(codes, [item.differential for item in items])}")
+    print(f"timed_out = {sum(not item.converted for item in items)}")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["sine", "ramp", "ripple"])
+    parser.add_argument("bench", choices=["sine", "ramp", "ripple", "skew", "threshold"])
     parser.add_argument("--quarter", default="0")
     arguments = parser.parse_args()
     try:
-        {"sine": sine, "ramp": ramp, "ripple": ripple}[arguments.bench](arguments)
+        {"sine": sine, "ramp": ramp, "ripple": ripple, "skew": skew, "threshold": threshold}[arguments.bench](arguments)
     except (raw.RawError, metrics.RecordError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

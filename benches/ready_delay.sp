@@ -112,15 +112,16 @@ cwrdy6 rdy6 0 5f   ; wire to the logic
 cwrdy7 rdy7 0 5f   ; wire to the logic
 
 * Clock generator inputs
-* held rises with en1 high (cycle 1), en1 falls (reset), c2 rises and falls (cycle 2).
+* held rises with en1 high (cycle 1), en1 falls after a timeout, c2 rises and cycle 2 starts
+* from its settling replica and idle, c2 falls. done and idle come from the ready detector,
+* which is quiet by then.
 vheld sheld 0 pwl(0 0 10.5n 0 10.6n {vdd} 15n {vdd} 15.1n 0)
 ven1 sen1 0 pwl(0 {vdd} 12n {vdd} 12.1n 0 15.5n 0 15.6n {vdd})
-vc2 sc2 0 pwl(0 0 13n 0 13.1n {vdd} 14n {vdd} 14.1n 0)
+vc2 sc2 0 pwl(0 0 13n 0 13.1n {vdd} 14.6n {vdd} 14.7n 0)
 rheld sheld held 500
 ren1 sen1 en1 500
 rc2 sc2 c2 500
-rdonelow clkdone 0 500
-xclkgen held en1 c2 clkdone ck vdd 0 clkgen
+xclkgen held en1 done c2 idle ck vdd 0 clkgen
 
 * Comparator clock load
 * Seven stand-ins of the comparator clock buffer and the trunk to the slices.
@@ -161,7 +162,7 @@ cwck ck 0 50f   ; clock trunk along seven slices
 
 .control
 set num_threads=1
-save done idle ck held en1 c2 outn1 outn2 outp7
+save done idle ck held en1 c2 outn1 outn2 outp7 xclkgen.c2late
 echo "running ready and clock generator bench"
 run
 
@@ -174,7 +175,8 @@ meas tran tdonefall1 trig v(outn2) val=$&vhalf rise=1 targ v(done) val=$&vhalf f
 meas tran tidlefall1 trig v(outn2) val=$&vhalf fall=1 targ v(idle) val=$&vhalf fall=1
 meas tran theld trig v(held) val=$&vhalf rise=1 targ v(ck) val=$&vhalf rise=1
 meas tran ten1 trig v(en1) val=$&vhalf fall=1 targ v(ck) val=$&vhalf fall=1
-meas tran tc2 trig v(c2) val=$&vhalf rise=1 targ v(ck) val=$&vhalf rise=2
+meas tran tc2 trig v(xclkgen.c2late) val=$&vhalf rise=1 targ v(ck) val=$&vhalf rise=2
+meas tran treplica trig v(c2) val=$&vhalf rise=1 targ v(xclkgen.c2late) val=$&vhalf rise=1
 meas tran tc2fall trig v(c2) val=$&vhalf fall=1 targ v(ck) val=$&vhalf fall=2
 
 * Report the later of the two conversions
@@ -194,6 +196,7 @@ let c2_to_ck_ps = 1e12*tc2
 if tc2fall > tc2
   let c2_to_ck_ps = 1e12*tc2fall
 end
+let c2_replica_ps = 1e12*treplica
 echo "done_ps = $&done_ps"
 echo "idle_ps = $&idle_ps"
 echo "done_fall_ps = $&done_fall_ps"
@@ -201,5 +204,6 @@ echo "idle_fall_ps = $&idle_fall_ps"
 echo "held_to_ck_ps = $&held_to_ck_ps"
 echo "en1_to_ck_ps = $&en1_to_ck_ps"
 echo "c2_to_ck_ps = $&c2_to_ck_ps"
+echo "c2_replica_ps = $&c2_replica_ps"
 .endc
 .end

@@ -3,8 +3,21 @@
 .subckt bootstrap vin gate phi vdd vss
 
 * Hold phase clock
-xphibp phib phi vdd vdd sg13_lv_pmos w=2u l=0.13u
-xphibn phib phi vss vss sg13_lv_nmos w=1u l=0.13u
+xphibp phib phi vdd vdd sg13_lv_pmos w=4u l=0.13u
+xphibn phib phi vss vss sg13_lv_nmos w=2u l=0.13u
+
+* Bottom-plate ground
+* The bottom plate stays grounded for a few tens of ps after phi rises, while the pass gate
+* shares the top plate's charge with the gate line. Released at once, it is dragged 0.4 V
+* below ground and forward-biases its junctions.
+xphid1p phidb phi vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xphid1n phidb phi vss vss sg13_lv_nmos w=0.3u l=0.13u
+xphid2p phid phidb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xphid2n phid phidb vss vss sg13_lv_nmos w=0.3u l=0.13u
+xgnda groundon phi vdd vdd sg13_lv_pmos w=6u l=0.13u
+xgndb groundon phid vdd vdd sg13_lv_pmos w=6u l=0.13u
+xgndc groundon phi gndx vss sg13_lv_nmos w=6u l=0.13u
+xgndd gndx phid vss vss sg13_lv_nmos w=6u l=0.13u
 
 * Boost capacitor
 * 2 pF against about 0.35 pF of leg gates and wiring keeps the boost near 0.85 vdd.
@@ -13,14 +26,16 @@ xcboost top bottom cap_cmim w=36u l=36u
 * Recharge in hold
 * The PMOS wells sit on the boosted node so that no junction forward-biases in track.
 xcharge vdd gate top top sg13_lv_pmos w=4u l=0.13u
-xground bottom phib vss vss sg13_lv_nmos w=8u l=0.13u   ; drops the top plate before the pass gate lifts
+xground bottom groundon vss vss sg13_lv_nmos w=20u l=0.13u   ; carries the gate line's charging current at track entry
 
 * Gate pull-down
 * The cascode on vdd keeps the lower device below 1.45 V when the gate sits at vin + vdd.
+* It is three times wider than the switch below it, so at hold entry the switch limits the
+* current and the cascode source stays near vdd - Vt until the gate has come down.
 * Its source is held at vdd in track, because leakage would otherwise let it sag well below
 * vdd - Vt and put more than 1.45 V across the cascode at the top of the input range.
-xcascode gate vdd mid vss sg13_lv_nmos w=12u l=0.13u
-xoff mid phib vss vss sg13_lv_nmos w=12u l=0.13u
+xcascode gate vdd mid vss sg13_lv_nmos w=24u l=0.13u
+xoff mid phib vss vss sg13_lv_nmos w=8u l=0.13u
 xmidhold mid phib vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 
 * Track switches

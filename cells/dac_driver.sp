@@ -1,85 +1,69 @@
 * DAC bottom-plate drivers
 
-.subckt dac_driver b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 en_drv gp gn vinp vinn bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bp10 bp11 bp12 bp13 bp14 bn0 bn1 bn2 bn3 bn4 bn5 bn6 bn7 bn8 bn9 bn10 bn11 bn12 bn13 bn14 refp refn vdd vss
+.subckt dac_driver b0 b1 b2 b3 b4 b5 b6 bu en_drv gp gn vinp vinn bp0 bp1 bp2 bp3 bp4 bp5 bp6 bpu bpz bn0 bn1 bn2 bn3 bn4 bn5 bn6 bnu bnz refp refn vdd vss units=1
 
 * Enable buffer
-* Both enables drive thirty clocked inverters, so each gets its own full-size stage.
-xenbp enb en_drv vdd vdd sg13_lv_pmos w=24u l=0.13u
-xenbn enb en_drv vss vss sg13_lv_nmos w=12u l=0.13u
-xenp en enb vdd vdd sg13_lv_pmos w=24u l=0.13u
-xenn en enb vss vss sg13_lv_nmos w=12u l=0.13u
+xenbp enb en_drv vdd vdd sg13_lv_pmos w=20u l=0.13u
+xenbn enb en_drv vss vss sg13_lv_nmos w=10u l=0.13u
+xenp en enb vdd vdd sg13_lv_pmos w=16u l=0.13u
+xenn en enb vss vss sg13_lv_nmos w=8u l=0.13u
+
+* Reference rails
+* Every plate of a side that goes to one reference shares one enable device, so each plate
+* needs a single data device and the enable width is set by the charge of the whole side.
+* The plates held at zero are the rails to refn (P side) and refp (N side) themselves.
+* Sized at about 48 of the 64 units' share, because no side sends all of its charge
+* through one rail at once in cycle 1.
+xrailpp railp enb refp vdd sg13_lv_pmos w=60u l=0.13u ng=8
+xrailpn bpz en refn vss sg13_lv_nmos w=36u l=0.13u ng=8
+xrailnp bnz enb refp vdd sg13_lv_pmos w=60u l=0.13u ng=8
+xrailnn railn en refn vss sg13_lv_nmos w=36u l=0.13u ng=8
 
 * Groups G1 to G7
-xg1 b0 en enb gp gn vinp vinn bp0 bn0 refp refn vdd vss dac_driver_octet
-xg2 b1 en enb gp gn vinp vinn bp1 bn1 refp refn vdd vss dac_driver_octet
-xg3 b2 en enb gp gn vinp vinn bp2 bn2 refp refn vdd vss dac_driver_octet
-xg4 b3 en enb gp gn vinp vinn bp3 bn3 refp refn vdd vss dac_driver_octet
-xg5 b4 en enb gp gn vinp vinn bp4 bn4 refp refn vdd vss dac_driver_octet
-xg6 b5 en enb gp gn vinp vinn bp5 bn5 refp refn vdd vss dac_driver_octet
-xg7 b6 en enb gp gn vinp vinn bp6 bn6 refp refn vdd vss dac_driver_octet
+xg1 b0 gp gn vinp vinn bp0 bn0 railp bpz bnz railn vdd vss dac_driver_group n=8
+xg2 b1 gp gn vinp vinn bp1 bn1 railp bpz bnz railn vdd vss dac_driver_group n=8
+xg3 b2 gp gn vinp vinn bp2 bn2 railp bpz bnz railn vdd vss dac_driver_group n=8
+xg4 b3 gp gn vinp vinn bp3 bn3 railp bpz bnz railn vdd vss dac_driver_group n=8
+xg5 b4 gp gn vinp vinn bp4 bn4 railp bpz bnz railn vdd vss dac_driver_group n=8
+xg6 b5 gp gn vinp vinn bp5 bn5 railp bpz bnz railn vdd vss dac_driver_group n=8
+xg7 b6 gp gn vinp vinn bp6 bn6 railp bpz bnz railn vdd vss dac_driver_group n=8
 
-* Units U1 to U8
-xu1 b7 en enb gp gn vinp vinn bp7 bn7 refp refn vdd vss dac_driver_unit
-xu2 b8 en enb gp gn vinp vinn bp8 bn8 refp refn vdd vss dac_driver_unit
-xu3 b9 en enb gp gn vinp vinn bp9 bn9 refp refn vdd vss dac_driver_unit
-xu4 b10 en enb gp gn vinp vinn bp10 bn10 refp refn vdd vss dac_driver_unit
-xu5 b11 en enb gp gn vinp vinn bp11 bn11 refp refn vdd vss dac_driver_unit
-xu6 b12 en enb gp gn vinp vinn bp12 bn12 refp refn vdd vss dac_driver_unit
-xu7 b13 en enb gp gn vinp vinn bp13 bn13 refp refn vdd vss dac_driver_unit
-xu8 b14 en enb gp gn vinp vinn bp14 bn14 refp refn vdd vss dac_driver_unit
+* Units that switch in cycle 2
+* U1 to U(units) always carry the same bit, so one group scaled by their count serves them.
+xu bu gp gn vinp vinn bpu bnu railp bpz bnz railn vdd vss dac_driver_group n={units}
+
+* Legs of the units held at zero
+xzlegp vinp gp bpz vss sg13_lv_nmos w={(8-units)*0.25e-6} l=0.13u
+xzlegn vinn gn bnz vss sg13_lv_nmos w={(8-units)*0.25e-6} l=0.13u
 
 * Estimated wire loads
-cwen en vss 20f   ; enable lines along fifteen groups
+cwen en vss 20f   ; enable lines to the rail devices
 cwenb enb vss 20f
+cwrailp railp vss 15f   ; rails along nine groups
+cwrailn railn vss 15f
+cwbpz bpz vss 15f
+cwbnz bnz vss 15f
 .ends
 
-* Group of eight units
-* Stacked clocked inverters of about 300 ohm. The output devices are drawn as two fingers
-* around a shared drain, because their junctions load the input during track.
-.subckt dac_driver_octet bit en enb gp gn vinp vinn bp bn refp refn vdd vss
+* Group of n units
+* One inverter per plate between the rails, sized with n so that every bottom plate keeps
+* the same time constant. The output devices are drawn as two fingers around a shared
+* drain, because their junctions load the input during track.
+.subckt dac_driver_group bit gp gn vinp vinn bp bn railp bpz bnz railn vdd vss n=8
 
 * Bit inverter
-xbitp bitb bit vdd vdd sg13_lv_pmos w=4u l=0.13u
-xbitn bitb bit vss vss sg13_lv_nmos w=2u l=0.13u
+xbitp bitb bit vdd vdd sg13_lv_pmos w={n*0.75e-6} l=0.13u
+xbitn bitb bit vss vss sg13_lv_nmos w={n*0.4e-6} l=0.13u
 
 * Input legs
-xlegp vinp gp bp vss sg13_lv_nmos w=2u l=0.13u
-xlegn vinn gn bn vss sg13_lv_nmos w=2u l=0.13u
+xlegp vinp gp bp vss sg13_lv_nmos w={n*0.25e-6} l=0.13u
+xlegn vinn gn bn vss sg13_lv_nmos w={n*0.25e-6} l=0.13u
 
 * P plate, refp on a 1
-xpdp bp bitb pps vdd sg13_lv_pmos w=10u l=0.13u ng=2
-xpep pps enb refp vdd sg13_lv_pmos w=10u l=0.13u
-xpdn bp bitb pns vss sg13_lv_nmos w=6u l=0.13u ng=2
-xpen pns en refn vss sg13_lv_nmos w=6u l=0.13u
+xpp bp bitb railp vdd sg13_lv_pmos w={n*2e-6} l=0.13u ng=2
+xpn bp bitb bpz vss sg13_lv_nmos w={n*1.2e-6} l=0.13u ng=2
 
 * N plate, refn on a 1
-xndp bn bit nps vdd sg13_lv_pmos w=10u l=0.13u ng=2
-xnep nps enb refp vdd sg13_lv_pmos w=10u l=0.13u
-xndn bn bit nns vss sg13_lv_nmos w=6u l=0.13u ng=2
-xnen nns en refn vss sg13_lv_nmos w=6u l=0.13u
-.ends
-
-* Single unit
-* One eighth of the group keeps every bottom plate on the same time constant.
-.subckt dac_driver_unit bit en enb gp gn vinp vinn bp bn refp refn vdd vss
-
-* Bit inverter
-xbitp bitb bit vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xbitn bitb bit vss vss sg13_lv_nmos w=0.3u l=0.13u
-
-* Input legs
-xlegp vinp gp bp vss sg13_lv_nmos w=0.25u l=0.13u
-xlegn vinn gn bn vss sg13_lv_nmos w=0.25u l=0.13u
-
-* P plate, refp on a 1
-xpdp bp bitb pps vdd sg13_lv_pmos w=1.25u l=0.13u
-xpep pps enb refp vdd sg13_lv_pmos w=1.25u l=0.13u
-xpdn bp bitb pns vss sg13_lv_nmos w=0.75u l=0.13u
-xpen pns en refn vss sg13_lv_nmos w=0.75u l=0.13u
-
-* N plate, refn on a 1
-xndp bn bit nps vdd sg13_lv_pmos w=1.25u l=0.13u
-xnep nps enb refp vdd sg13_lv_pmos w=1.25u l=0.13u
-xndn bn bit nns vss sg13_lv_nmos w=0.75u l=0.13u
-xnen nns en refn vss sg13_lv_nmos w=0.75u l=0.13u
+xnp bn bit bnz vdd sg13_lv_pmos w={n*2e-6} l=0.13u ng=2
+xnn bn bit railn vss sg13_lv_nmos w={n*1.2e-6} l=0.13u ng=2
 .ends

@@ -4,56 +4,65 @@
 // compiled model groups its ports by C type, and the ngspice shim cannot pass
 // ports wider than 32 bits.
 module sar_ctrl (
-    input  logic [18:0] in,
-    output logic [29:0] out3,
-    output logic [29:0] out2,
+    input  logic [19:0] in,
     output logic [29:0] out1,
-    output logic [23:0] out0
+    output logic [28:0] out0
 );
 
   // Name the inputs
-  logic       clk, rst_n, done, idle, tmo1;
+  logic       clk, trk, rst_n, done, idle, tmo1;
   logic [7:1] dec, rdy;
 
   assign clk   = in[0];
-  assign rst_n = in[1];
-  assign done  = in[2];
-  assign idle  = in[3];
-  assign tmo1  = in[4];
-  assign dec   = in[11:5];
-  assign rdy   = in[18:12];
+  assign trk   = in[1];
+  assign rst_n = in[2];
+  assign done  = in[3];
+  assign idle  = in[4];
+  assign tmo1  = in[5];
+  assign dec   = in[12:6];
+  assign rdy   = in[19:13];
 
-  // Release reset at a falling edge through two flops
+  // Release reset at a track edge through two flops
   logic [1:0] rst_sync;
   logic       live;
 
-  always_ff @(negedge clk or negedge rst_n)
+  always_ff @(posedge trk or negedge rst_n)
     if (!rst_n) rst_sync <= 2'b00;
     else        rst_sync <= {rst_sync[0], 1'b1};
 
   assign live = rst_sync[1];
 
-  // Mark the track phase from falling to rising edge
+  // Mark the track phase from the track edge to the rising clk edge
   // Two toggles on opposite edges give a glitch-free level one clock-to-output
   // after each edge, so the result flops capture before the cycle state clears.
-  logic fall_toggle, rise_toggle, closed, clear;
+  logic track_toggle, rise_toggle, closed, clear;
 
-  always_ff @(negedge clk or negedge live)
-    if (!live) fall_toggle <= 1'b0;
-    else       fall_toggle <= ~rise_toggle;
+  always_ff @(posedge trk or negedge live)
+    if (!live) track_toggle <= 1'b0;
+    else       track_toggle <= ~rise_toggle;
 
   always_ff @(posedge clk or negedge live)
     if (!live) rise_toggle <= 1'b0;
-    else       rise_toggle <= fall_toggle;
+    else       rise_toggle <= track_toggle;
 
-  assign closed = fall_toggle ^ rise_toggle;
+  assign closed = track_toggle ^ rise_toggle;
   assign clear  = closed | ~live;
 
-  // Latch the coarse word on done or tmo1
-  logic       coarse_trigger, coarse_latched;
-  logic [7:1] coarse, forced;
+  // Note that cycle 1 ended with every comparator decided
+  // Once done has been seen, the coarse word is the held dec alone, because the comparators
+  // reset right after done and their rdy falls while the register clock is still on its way.
+  logic all_decided;
 
-  assign forced         = dec | ~rdy;
+  always_ff @(posedge done or posedge clear)
+    if (clear) all_decided <= 1'b0;
+    else       all_decided <= 1'b1;
+
+  // Latch the coarse word on done or tmo1
+  // After tmo1 the comparator clock stays high until en1 falls, so rdy is still valid here.
+  logic       coarse_trigger, coarse_latched;
+  logic [7:1] coarse, coarse_data;
+
+  assign coarse_data    = dec | ~(rdy | {7{all_decided | done}});
   assign coarse_trigger = done | tmo1;
 
   always_ff @(posedge coarse_trigger or posedge clear)
@@ -62,52 +71,49 @@ module sar_ctrl (
       coarse         <= '0;
     end else if (!coarse_latched) begin
       coarse_latched <= 1'b1;
-      coarse         <= forced;
+      coarse         <= coarse_data;
     end
 
-  // Note that some comparator has decided
-  // Use the falling edge of idle, not its level at done. When all seven decide together, done
-  // can rise a few picoseconds before idle falls. With none decided the comparators are still
-  // in evaluation, and c2 must not fire before their reset.
-  logic idle_dropped;
+  // Launch cycle 2 from the coarse register
+  // en1, c2 and the cycle-2 bits all follow the register output, so the comparator clock
+  // cannot end cycle 1 before the word is captured, and the bits never trail c2 by more
+  // than the output skew.
+  logic en1, c2;
 
-  always_ff @(negedge idle or posedge clear)
-    if (clear) idle_dropped <= 1'b0;
-    else       idle_dropped <= 1'b1;
+  // Arm cycle 2 once every comparator has reset after the coarse capture
+  // A coarse comparator that decides late, after tmo1, raises done once more before
+  // cycle 2 starts, and that done must not latch the fine word.
+  logic arm_trigger, armed;
 
-  // Raise c2 once the comparators are idle, hold it to the falling edge
-  logic c2_fire, c2_seen, c2, en1;
+  assign arm_trigger = coarse_latched & idle;
 
-  assign c2_fire = coarse_latched & idle_dropped & idle;
-
-  always_ff @(posedge c2_fire or posedge clear)
-    if (clear) c2_seen <= 1'b0;
-    else       c2_seen <= 1'b1;
-
-  assign c2  = clk & (c2_fire | c2_seen);
-  assign en1 = live & ~(coarse_latched | done | tmo1);
+  always_ff @(posedge arm_trigger or posedge clear)
+    if (clear) armed <= 1'b0;
+    else       armed <= 1'b1;
 
   // Latch the fine word on done of cycle 2
-  logic       fine_trigger, fine_latched;
+  logic       fine_latched;
   logic [7:1] fine;
 
-  assign fine_trigger = done & c2_seen;
-
-  always_ff @(posedge fine_trigger or posedge clear)
+  always_ff @(posedge done or posedge clear)
     if (clear) begin
       fine_latched <= 1'b0;
       fine         <= '0;
-    end else if (!fine_latched) begin
+    end else if (armed && !fine_latched) begin
       fine_latched <= 1'b1;
-      fine         <= forced;
+      fine         <= dec;
     end
 
-  // Force undecided comparators at the falling edge
-  // A cycle 2 that never started leaves every fine comparator undecided.
+  assign en1 = live & ~coarse_latched;
+  assign c2  = coarse_latched & ~fine_latched & ~clear;
+
+  // Force undecided comparators at the track edge
+  // The comparator clock stays high until c2 falls after this edge, so rdy is valid.
+  // A cycle 2 that never started leaves the fine word at the middle of the segment.
   logic [7:1] coarse_word, fine_word;
 
-  assign coarse_word = coarse_latched ? coarse : forced;
-  assign fine_word   = fine_latched ? fine : (c2_seen ? forced : 7'h7f);
+  assign coarse_word = coarse_latched ? coarse : (dec | ~rdy);
+  assign fine_word   = fine_latched ? fine : (armed ? (dec | ~rdy) : 7'b0001111);
 
   // Decode by counting ones
   function automatic logic [2:0] ones(input logic [7:1] word);
@@ -118,10 +124,10 @@ module sar_ctrl (
   logic [5:0] result_code;
   logic       result_ok;
 
-  // Register the result at the falling edge
-  // live rises only at a falling edge, so a conversion that ends with live
+  // Register the result at the track edge
+  // live rises only at a track edge, so a conversion that ends with live
   // high started from a full track out of reset.
-  always_ff @(negedge clk or negedge live)
+  always_ff @(posedge trk or negedge live)
     if (!live) begin
       result_code <= '0;
       result_ok   <= 1'b0;
@@ -144,21 +150,20 @@ module sar_ctrl (
     end
 
   // Set the DAC bits of each slice
-  // Cycle 1 and track: G_i = (i <= k), U = 0. Cycle 2: G_i = coarse_i, U_j = (j <= k).
-  logic [14:0] bits[1:7];
+  // Cycle 1 and track: G_i = (i <= k). Cycle 2: G_i = coarse_i, and the units U_1 .. U_k of
+  // DAC k, which always switch together, follow the one unit bit.
+  logic [6:0] groups[1:7];
+  logic       units;
 
   always_comb
-    for (int k = 1; k <= 7; k++) begin
+    for (int k = 1; k <= 7; k++)
       for (int i = 1; i <= 7; i++)
-        bits[k][i-1] = coarse_latched ? coarse[i] : (i <= k);
-      for (int j = 1; j <= 8; j++)
-        bits[k][6+j] = coarse_latched & (j <= k);
-    end
+        groups[k][i-1] = coarse_latched ? coarse[i] : (i <= k);
+
+  assign units = coarse_latched;
 
   // Pack the outputs
-  assign out0 = {bits[1], c2, en1, valid, code};
-  assign out1 = {bits[3], bits[2]};
-  assign out2 = {bits[5], bits[4]};
-  assign out3 = {bits[7], bits[6]};
+  assign out1 = {groups[7], groups[6], groups[5], groups[4], c2, en1};
+  assign out0 = {groups[3], groups[2], groups[1], units, valid, code};
 
 endmodule

@@ -157,11 +157,11 @@ def test_crossings_of_a_sine():
 
 
 def test_margin_picks_smallest_in_both_orders():
-    falls = [10e-9, 20e-9]
+    edges = [10e-9, 20e-9]
     decisions = [8e-9, 19e-9]
     settled = [8.5e-9, 18e-9]
-    assert metrics.margin_ns(falls, decisions, settled) == pytest.approx(1.0)
-    assert metrics.margin_ns(falls[::-1], decisions[::-1], settled[::-1]) == pytest.approx(1.0)
+    assert metrics.margin_ns(edges, decisions, settled) == pytest.approx(1.0)
+    assert metrics.margin_ns(edges[::-1], decisions[::-1], settled[::-1]) == pytest.approx(1.0)
     assert metrics.margin_ns([10e-9], [7e-9], [9.2e-9]) == pytest.approx(0.8)
 
 

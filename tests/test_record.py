@@ -8,6 +8,7 @@ from ennsar3b.converter import ideal_code
 
 VDD, PERIOD, FIRST = 1.2, 1 / 150e6, 1e-9
 EDGES = 20
+TRACK_DELAY = 1.0e-9
 
 
 def square(time, starts, width, rise=50e-12):
@@ -24,6 +25,9 @@ def synthetic(code_lag=1, late_timeout=()):
     codes = ideal_code(0.7 * np.sin(2 * np.pi * 31 / 64 * np.arange(EDGES) + 0.1))
     vectors = {"time": time, "v(clk)": square(time, rises, PERIOD / 2 - 50e-12),
                "v(srcp)": 0.6 + vd / 2, "v(srcn)": 0.6 - vd / 2}
+
+    # Track edge 1.0 ns after each falling clk edge, high until the next aperture
+    vectors["v(xadc.trk)"] = square(time, rises + PERIOD / 2 - 50e-12 + TRACK_DELAY, PERIOD / 2 - TRACK_DELAY + 0.3e-9)
 
     # Codes change 0.3 ns after the edge that follows their sample
     bits = np.zeros((time.size, 6))
@@ -71,9 +75,10 @@ def test_timeout_before_first_done_is_not_converted():
 def test_margin_from_last_decision():
     vectors, _ = synthetic()
     items = record.conversions(vectors, VDD, 3, 16, plates=False)
-    margin = metrics.margin_ns([i.fall for i in items], [i.last_decision for i in items], [i.settled for i in items])
-    # Clock falls 50 ps early, and the last output crosses half its swing 25 ps into its edge
-    expected = PERIOD / 2 - 50e-12 - (1.85e-9 + 7 * 0.01e-9 + 25e-12)
+    margin = metrics.margin_ns([i.end for i in items], [i.last_decision for i in items], [i.settled for i in items])
+    # The track edge starts 75 ps short of half a period plus its delay after the clk crossing,
+    # and it and the last output both cross half their swing 25 ps into their edges
+    expected = PERIOD / 2 - 75e-12 + TRACK_DELAY - (1.85e-9 + 7 * 0.01e-9)
     assert margin == pytest.approx(expected * 1e9, abs=0.01)
 
 
@@ -84,10 +89,11 @@ def test_short_record_fails():
 
 
 def test_missing_vector_fails():
-    vectors, _ = synthetic()
-    del vectors["v(xadc.tmo1)"]
-    with pytest.raises(raw.RawError):
-        record.conversions(vectors, VDD, 3, 16, plates=False)
+    for name in ("v(xadc.tmo1)", "v(xadc.trk)"):
+        vectors, _ = synthetic()
+        del vectors[name]
+        with pytest.raises(raw.RawError):
+            record.conversions(vectors, VDD, 3, 16, plates=False)
 
 
 def write_raw(path, names, values, binary=True, points=None):

@@ -93,14 +93,14 @@ def value_at(time, wave, instants):
     return np.interp(instants, time, wave)
 
 
-def margin_ns(falling_edges, decisions, settled):
-    """Smallest of next falling clock edge less the later of last decision and DAC settling, in ns."""
-    falling_edges, decisions, settled = (np.asarray(x, dtype=float) for x in (falling_edges, decisions, settled))
-    if not falling_edges.size or falling_edges.shape != decisions.shape or decisions.shape != settled.shape:
+def margin_ns(track_edges, decisions, settled):
+    """Smallest of next track edge less the later of last decision and DAC settling, in ns."""
+    track_edges, decisions, settled = (np.asarray(x, dtype=float) for x in (track_edges, decisions, settled))
+    if not track_edges.size or track_edges.shape != decisions.shape or decisions.shape != settled.shape:
         raise RecordError("edges, decisions and settling times must be given for every conversion")
     if np.any(np.isnan(decisions)) or np.any(np.isnan(settled)):
         raise RecordError("a conversion has no last decision or no settling time")
-    return float(np.min(falling_edges - np.maximum(decisions, settled)) * 1e9)
+    return float(np.min(track_edges - np.maximum(decisions, settled)) * 1e9)
 
 
 def settling_time(time, wave, start, end, tolerance):

@@ -11,7 +11,7 @@ from .converter import BITS, LSB, code_from_bits
 @dataclasses.dataclass
 class Conversion:
     edge: float          # rising clock edge at the macro pin, the sampling instant
-    fall: float          # falling edge that ends its conversion window
+    end: float           # track edge that ends its conversion window
     differential: float  # source voltage at the edge
     code: int            # code put out after the next rising edge
     valid: bool
@@ -24,20 +24,28 @@ def _level_bits(vectors, names, instants, threshold):
     return np.column_stack([metrics.value_at(vectors["time"], raw.voltage(vectors, name), instants) > threshold for name in names]).astype(int)
 
 
-def conversions(vectors, vdd, first, count, slices=7, groups=15, plates=True):
+def plate_names(slices=7):
+    """Bottom plates of every DAC: seven groups and the two merged unit plates."""
+    return [f"xadc.b{side}{k}_{group}" for k in range(1, slices + 1) for side in "pn" for group in range(7)] + \
+        [f"xadc.b{side}{merged}{k}" for k in range(1, slices + 1) for side in "pn" for merged in "uz"]
+
+
+def conversions(vectors, vdd, first, count, slices=7, plates=True):
     """Conversions of the rising edges first .. first + count - 1 of a record that starts in track."""
     time = vectors["time"]
     half = vdd / 2
     clock = raw.voltage(vectors, "clk")
     rises = metrics.crossings(time, clock, half, rising=True)
-    falls = metrics.crossings(time, clock, half, rising=False)
+    tracks = metrics.crossings(time, raw.voltage(vectors, "xadc.trk"), half, rising=True)
     if rises.size < first + count + 1:
         raise metrics.RecordError(f"the record holds {rises.size} rising clock edges, {first + count + 1} are needed")
     period = float(np.median(np.diff(rises)))
 
     # Sample the source and the outputs
     edges = rises[first:first + count]
-    ends = np.array([falls[falls > edge][0] for edge in edges])
+    if tracks.size == 0 or tracks[-1] <= edges[-1]:
+        raise metrics.RecordError("the record holds no track edge after its last conversion")
+    ends = np.array([tracks[tracks > edge][0] for edge in edges])
     differential = metrics.value_at(time, raw.voltage(vectors, "srcp") - raw.voltage(vectors, "srcn"), edges)
     readout = rises[first + 1:first + count + 1] + period / 6
     codes = code_from_bits(_level_bits(vectors, [f"code{bit}" for bit in range(BITS)], readout, half))
@@ -68,11 +76,8 @@ def conversions(vectors, vdd, first, count, slices=7, groups=15, plates=True):
         settled = edge
         if plates and inside.size >= 1:
             stop = end - 0.01e-9
-            for k in range(1, slices + 1):
-                for side in "pn":
-                    for group in range(groups):
-                        wave = raw.voltage(vectors, f"xadc.b{side}{k}_{group}")
-                        settled = max(settled, metrics.settling_time(time, wave, inside[0], stop, LSB / 8))
+            for name in plate_names(slices):
+                settled = max(settled, metrics.settling_time(time, raw.voltage(vectors, name), inside[0], stop, LSB / 8))
         result.append(Conversion(edge, end, float(differential[index]), int(codes[index]), bool(valid[index]), converted, float(last), float(settled)))
     return result
 

@@ -40,7 +40,6 @@ module tb_conversion;
     coarse_ones = 0;
     for (int k = 1; k <= 7; k++)
       coarse_ones += conv.stuck1[k] ? 1 : (x > 8.0 * (k - 4) + conv.offset[k]);
-    if (conv.stuck1 == 7'h7f) return 63;
     fine_ones = 0;
     for (int k = 1; k <= 7; k++)
       fine_ones += conv.stuck2[k] ? 1 : (x > 8.0 * coarse_ones + k - 32 + conv.offset[k]);
@@ -58,7 +57,7 @@ module tb_conversion;
     x_queue.push_back(x);
     code_queue.push_back(expected);
     tolerance_queue.push_back(tolerance);
-    cycle2_queue.push_back(conv.stuck1 != 7'h7f);
+    cycle2_queue.push_back(1);
     label_queue.push_back(label);
   endtask
 
@@ -177,7 +176,7 @@ module tb_conversion;
     drain();
     report("tmo1 timeout");
 
-    // Time out one fine comparator at the falling edge
+    // Time out one fine comparator at the track edge
     for (int s = 1; s <= 6; s += 5)
       for (int k = 1; k <= 7; k++)
         for (int side = -1; side <= 1; side += 2) begin
@@ -186,7 +185,7 @@ module tb_conversion;
           convert(8.0 * s - 32 + k + 0.3 * side, 1, $sformatf("fine timeout comparator %0d", k));
         end
     drain();
-    report("falling edge timeout");
+    report("track edge timeout");
 
     // Time out both cycles in one conversion
     clear_faults();
@@ -196,7 +195,7 @@ module tb_conversion;
     convert(1.7, 1, "both timeouts");
     drain();
 
-    // With no coarse decision cycle 2 must not start
+    // With no coarse decision cycle 2 runs on the forced word
     clear_faults();
     conv.stuck1 = 7'h7f;
     convert(5.5, 100, "no coarse decision");

@@ -36,11 +36,10 @@ module tb_reset;
   logic watching = 1'b0;
   int unknowns = 0;
 
-  always @(conv.out0 or conv.out1 or conv.out2 or conv.out3 or watching)
-    if (watching && (^{conv.out3, conv.out2, conv.out1, conv.out0}) === 1'bx) begin
+  always @(conv.out0 or conv.out1 or watching)
+    if (watching && (^{conv.out1, conv.out0}) === 1'bx) begin
       if (unknowns < 5)
-        $display("%0.3f ns: unknown output %h %h %h %h", $realtime,
-                 conv.out3, conv.out2, conv.out1, conv.out0);
+        $display("%0.3f ns: unknown output %h %h", $realtime, conv.out1, conv.out0);
       unknowns++;
     end
 
@@ -51,17 +50,17 @@ module tb_reset;
     conv.x = $itor($urandom(seed) % 66000) / 1000.0 - 33.0 + 0.0005;
 
   // Record when each conversion started and what it sampled
-  real last_fall = 0.0;
+  real last_track = 0.0;
   real track_start = 0.0, previous_track_start = 0.0;
   real sampled = 0.0, previous_sampled = 0.0;
   real release_time = 1.0e9;
 
-  always @(negedge clk) last_fall = $realtime;
+  always @(posedge conv.trk) last_track = $realtime;
 
   always @(posedge clk) begin
     previous_track_start = track_start;
     previous_sampled = sampled;
-    track_start = last_fall;
+    track_start = last_track;
     sampled = conv.x;
   end
 
@@ -123,6 +122,13 @@ module tb_reset;
     release_case(1'b0,  0.2, "falling edge + 0.2 ns");
     release_case(1'b0,  0.3, "falling edge + 0.3 ns");
     release_case(1'b0, PERIOD / 4.0, "middle of track");
+
+    // Release near the track edge, 1.0 ns after the falling edge
+    release_case(1'b0, 0.7, "track edge - 0.3 ns");
+    release_case(1'b0, 0.9, "track edge - 0.1 ns");
+    release_case(1'b0, 1.0, "track edge");
+    release_case(1'b0, 1.1, "track edge + 0.1 ns");
+    release_case(1'b0, 1.3, "track edge + 0.3 ns");
 
     // Release near the rising edge and in the conversion
     release_case(1'b1, -0.3, "rising edge - 0.3 ns");

@@ -1,0 +1,25 @@
+* Converter testbench sources
+
+* Clock and reset
+.param fclk=150e6 period={1/fclk} tfirst=1n
+vclock clock_source 0 pulse(0 {vdd} {tfirst-50p} 100p 100p {period/2-100p} {period})
+rclock clock_source clk 50
+vreset reset_source 0 pwl(0 0 0.4n 0 0.5n {vdd})
+rreset reset_source rst_n 1k
+
+* References
+vrefp refp_source 0 1.0
+rrefp refp_source refp 5
+vrefn refn_source 0 0.2
+rrefn refn_source refn 5
+
+* Input through 100 ohm per side
+rinp srcp vinp 100
+rinn srcn vinn 100
+
+* Solver
+* KLU cuts the matrix time of some 1200 MOSFETs and 900 capacitor units. The operating point
+* of the bootstrap and booster nodes does not converge, so the runs start from uic, and every
+* node gets a 1 Tohm path to ground, without which the transient stops with a time step too
+* small in the first track phase.
+.options klu rshunt=1e12
