@@ -4,7 +4,7 @@
 * The comparator has its own supply branch, so its energy per decision can be read.
 vdd vdd 0 {vdd}
 vicmp vdd vddcmp 0
-vcm vcmsrc 0 0.8
+vcm vcmsrc 0 0.775
 rvcm vcmsrc vcm 50
 
 * Top-plate switch gate, boosted in track

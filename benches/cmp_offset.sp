@@ -4,7 +4,7 @@
 
 * Supplies and references
 vdd vdd 0 {vdd}
-vcm vcmsrc 0 0.8
+vcm vcmsrc 0 0.775
 rvcm vcmsrc vcm 50
 
 * Top-plate switch gate, boosted in track
@@ -31,8 +31,10 @@ xs bp bp bp bp bp bp bp bp bp bp bp bp bp bp bp bn bn bn bn bn bn bn bn bn bn bn
 * Output loads
 xrdyp1 rdy outp vdd vdd sg13_lv_pmos w=3.5u l=0.13u
 xrdyp2 rdy outn vdd vdd sg13_lv_pmos w=3.5u l=0.13u
-xrdyn1 rdy outp mid 0 sg13_lv_nmos w=4u l=0.13u
-xrdyn2 mid outn 0 0 sg13_lv_nmos w=4u l=0.13u
+xrdyn1 rdy outp mid 0 sg13_lv_nmos w=2u l=0.13u
+xrdyn2 mid outn 0 0 sg13_lv_nmos w=2u l=0.13u
+xrdyn3 rdy outn mid2 0 sg13_lv_nmos w=2u l=0.13u
+xrdyn4 mid2 outp 0 0 sg13_lv_nmos w=2u l=0.13u
 crdy rdy 0 3f
 cwoutp outp 0 5f
 cwoutn outn 0 5f

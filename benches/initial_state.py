@@ -3,7 +3,7 @@
 
 from pathlib import Path
 
-VCM = 0.8
+VCM = 0.775
 INPUT_COMMON_MODE = 0.6
 GROUPS = [f"g{side}{index}" for side in "pn" for index in range(1, 8)]
 UNITS = [f"u{side}{index}" for side in "pn" for index in range(1, 9)]
@@ -15,6 +15,12 @@ def lines(prefix, plates):
     yield ""
     yield "* Common mode and its decoupling capacitor"
     yield f".ic v({prefix}vcm)={VCM} v({prefix}xrefgen.xcdecap.1)={VCM}"
+    if plates:
+        yield ""
+        yield "* Boost capacitors charged to vdd, as a hold phase leaves them"
+        for side in "pn":
+            yield f".ic v({prefix}xboot{side}.xcboost.1)={{vdd}} v({prefix}xboot{side}.bottom)=0"
+        yield f".ic v({prefix}xsampclk.xcbst.1)={{vdd}} v({prefix}xsampclk.cboost)=0"
     for k in range(1, 8):
         slice_name = f"{prefix}xslice{k}"
         yield ""

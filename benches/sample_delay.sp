@@ -64,17 +64,10 @@ ctmo1 tmo1 0 5f
 * Give the dynamic nodes of the boosters a DC path, or the operating point fails.
 .options rshunt=1e12
 
-* Start the floating top plates at vcm
+* Start the floating top plates and their units at vcm
 * In hold at time zero the top plates have no DC path, and from the operating point's
 * level they pull vcm 0.3 V down at the first track, which takes the divider 20 ns to undo.
-.ic v(vcm)=0.8
-.ic v(xslice1.topp)=0.8 v(xslice1.topn)=0.8
-.ic v(xslice2.topp)=0.8 v(xslice2.topn)=0.8
-.ic v(xslice3.topp)=0.8 v(xslice3.topn)=0.8
-.ic v(xslice4.topp)=0.8 v(xslice4.topn)=0.8
-.ic v(xslice5.topp)=0.8 v(xslice5.topn)=0.8
-.ic v(xslice6.topp)=0.8 v(xslice6.topn)=0.8
-.ic v(xslice7.topp)=0.8 v(xslice7.topn)=0.8
+.include initial_state_slices.sp
 
 .csparam vhalf={vdd/2}
 .csparam vsupply={vdd}
@@ -84,7 +77,7 @@ set num_threads=1
 save clk trk phi_top phi_trk en_drv held tmo1 d vinp vinn gp gn bp4_0 bn4_0 xslice4.topp xslice4.topn
 save vdd#branch vddsc#branch vddbt#branch vdddrv#branch vrefp#branch vrefn#branch
 echo "running sample_delay"
-tran 5p 19.7n
+tran 5p 19.7n 0 20p
 
 * Calibrate the top-plate gain 1.9 ns after each edge and find when the ramp was sampled
 let top = v(xslice4.topp) - v(xslice4.topn)

@@ -2,7 +2,7 @@
 
 * Supplies and references
 vdd vdd 0 {vdd}
-vcm vcmsrc 0 0.8
+vcm vcmsrc 0 0.775
 rvcm vcmsrc vcm 50
 
 * Top-plate switch gate, boosted in track

@@ -48,7 +48,7 @@ xslice7 bp bp bp bp bp bp bp bp bp bp bp bp bp bp bp bn bn bn bn bn bn bn bn bn 
 
 * Start from the steady track state
 .include initial_state_slices.sp
-.ic v(vcm_idle)=0.8 v(xrefgen_idle.xcdecap.1)=0.8 v(bp)=0.6 v(bn)=0.6
+.ic v(vcm_idle)=0.775 v(xrefgen_idle.xcdecap.1)=0.775 v(bp)=0.6 v(bn)=0.6
 
 * Give the dynamic nodes of the boosters a DC path, or the operating point fails.
 .options rshunt=1e12

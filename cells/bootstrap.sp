@@ -41,12 +41,12 @@ xmidhold mid phib vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 * Track switches
 * The pass PMOS gate is first pulled to the grounded bottom plate and then follows vin,
 * so it never sees more than vdd across its oxide.
-xpass top pgate gate top sg13_lv_pmos w=8u l=0.13u
+xpass top pgate gate top sg13_lv_pmos w=16u l=0.13u   ; charges about 0.2 pF of leg gates and wiring
 xpgateup top gate pgate top sg13_lv_pmos w=3u l=0.13u
-xpgatecasc pgate vdd kick vss sg13_lv_nmos w=6u l=0.13u   ; overpowers the pgate pull-up at track entry
-xpgatekick kick phi bottom vss sg13_lv_nmos w=6u l=0.13u
+xpgatecasc pgate vdd kick vss sg13_lv_nmos w=8u l=0.13u   ; overpowers the pgate pull-up at track entry
+xpgatekick kick phi bottom vss sg13_lv_nmos w=8u l=0.13u
 xpgatehold pgate gate bottom vss sg13_lv_nmos w=0.3u l=0.5u   ; weak, so the pull-up wins at hold entry
-xinput vin gate bottom vss sg13_lv_nmos w=8u l=0.13u
+xinput vin gate bottom vss sg13_lv_nmos w=12u l=0.13u
 
 * Estimated wire loads
 cwgate gate vss 40f   ; gate line to seven drivers

@@ -96,13 +96,13 @@ xendp en_drv enx vdd vdd sg13_lv_pmos w=56u l=0.13u
 xendn en_drv enx vss vss sg13_lv_nmos w=28u l=0.13u
 
 * Settling replica
-* Two series NMOS of a one-unit driver path discharge 36 fF, so that held moves with the
+* Two series NMOS of a one-unit driver path discharge 44 fF, so that held moves with the
 * drivers' corner. The capacitor is set on dac_settle at tt, where held follows the last
-* plate's settling to LSB/8 by about 100 ps.
+* plate's settling to LSB/8.
 xsrpre settle en_drv vdd vdd sg13_lv_pmos w=1u l=0.13u
 xsrdata settle vdd srmid vss sg13_lv_nmos w=0.75u l=0.13u
 xsren srmid en_drv vss vss sg13_lv_nmos w=0.75u l=0.13u
-xcsettle settle vss cap_cmim w=4.9u l=4.9u   ; 36 fF
+xcsettle settle vss cap_cmim w=5.4u l=5.4u   ; 44 fF
 xsdetp settleb settle vdd vdd sg13_lv_pmos w=1u l=0.13u
 xsdetn settleb settle vss vss sg13_lv_nmos w=0.5u l=0.13u
 

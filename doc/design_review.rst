@@ -108,3 +108,106 @@ or run that covers it. Where that bench does not exist yet, the row says so, and
      - tmo1, about 1.5 ns after held, forces undecided coarse comparators to 1 and starts cycle 2.
      - Icarus testbench case with a slow coarse comparator in ``tests/logic``. The transistor run with
        an input on a coarse threshold is still to come.
+
+Third review: the revised timing
+--------------------------------
+
+The first transistor cut missed its conversion window by about 1.5 ns at ss_hot and ss_cold and
+drew 3.40 mW at tt. The plan then ended the conversion window at an internal track edge about 1 ns
+after the falling clk edge, gave each comparator an SR latch that holds its decision through reset,
+launched the cycle-2 bits and c2 from one register, and started cycle 2 from a replica-delayed c2
+and idle. One more review, given only the requirements and that plan with the first cut's
+measured times, reported the findings below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - A timeout that drops ck at once lets the decided comparators reset, so a register clocked
+       through a clock tree reads every rdy low, forces all seven comparators to 1, and an input at
+       code 32 reads 56. The same race exists at the track edge for cycle 2.
+     - serious
+     - ck falls at once only at done, when every decision is held in its latch, and the coarse word
+       is then the held dec alone. After tmo1 or the track edge, ck stays high until the logic has
+       captured dec and rdy, and falls with en1 or c2.
+     - ``adc_threshold`` (inputs on the cycle-1 threshold of DAC 4 and the cycle-2 threshold of
+       DAC 3, at ss_hot and ff_cold); Icarus testbench cases with a comparator that never decides
+       in each cycle.
+   * - 16
+     - The second comparator clock followed c2, not the bits it waits for, and the benches gave
+       c2 and the bits the same delay, so DAC 7 could still carry 2.6 LSB of settling error.
+     - serious
+     - The settling replica in clkgen starts from c2 and covers the settling of the bits and their
+       skew behind c2. The bench applies c2 20 ps after its register event and the bits at tseq.
+       The flow's output-skew bound waits for the flow.
+     - ``adc_skew`` (cycle2_skew) at ss_hot and ss_cold.
+   * - 17
+     - The power budget had no path, and the speed-ups enlarge the loads it names.
+     - serious
+     - Each block's share is measured on the whole converter before any speed-up is sized
+       (``adc_power``, ``make power``). The schematic budget is 2.7 mW.
+     - ``adc_power`` at tt; ``adc_sine`` power_mw at tt.
+   * - 18
+     - The CI CPU budget was already exceeded (231 against 200 CPU-minutes).
+     - serious
+     - The DAC units that always switch together share one driver, which cuts the converter from
+       about 1700 to about 1200 MOSFETs, and each bench's CPU time is recorded on every landing.
+     - CPU time of each bench and of CI in ``README.md``.
+   * - 19
+     - The path from done to the second comparator clock took 0.81 ns at tt, not 0.61 ns.
+     - minor
+     - done reaches the comparator clock driver directly, so ck falls one stage after done, and
+       the reset path (done, ck falls, comparators reset, idle) has its own budget line.
+     - ``adc_sine`` event times; comparator_reset, ready_done and ready_idle rows.
+
+Fourth review: a second reading of the plan
+-------------------------------------------
+
+Four more cases were found by reading the plan and the requirements, without simulation. Each was
+then run on the shortest bench that could show it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - Cycle 2 relied on the logic's delays as minima: with a fast routed logic (tcomb 0.06 ns,
+       tseq 0.45 ns) ck rises before the cycle-2 bits even change.
+     - serious
+     - en1, c2 and the bits all leave the coarse register, and clkgen waits for the settling
+       replica started by c2 itself, so no step relies on a logic delay being long.
+     - ``adc_skew`` (cycle2_skew) with c2 at 20 ps and the bits at tseq.
+   * - 21
+     - done clocks the coarse register through a clock tree while ck falls through gates, so at
+       ff_cold the comparators could reset and erase dec before the register captures it.
+     - serious
+     - Each comparator holds dec in its own SR latch through reset, the coarse word is the held
+       dec once done has been seen, and en1 falls only from the coarse register's output. The
+       flow's hold constraint from en1 to dec waits for the flow.
+     - comparator_hold (``cmp_delay``, dec through three resets at every corner).
+   * - 22
+     - With the input on a comparator's threshold, both StrongARM outputs fall together, an
+       ordinary NAND reports the comparator as ready, and the code reads 8k + 7 instead of 8k.
+     - serious
+     - The first inverter after each latch node has the latch NMOS length and a stacked PMOS, so
+       its trip point stays below the metastable level at every corner and both outputs stay
+       high. The ready NAND loads outp and outn equally.
+     - comparator_metastable (``cmp_metastable``, zero input, every corner).
+   * - 23
+     - If the top-switch booster drew its charge from vcm, vcm would settle about 0.2 V low, and
+       the short runs would not show it.
+     - serious
+     - The booster is charged from vdd. Every converter bench starts from the steady track state,
+       and ``vcm_steady`` runs the divider, sampclk and seven slices for 24 periods.
+     - vcm_steady at tt and ss_cold.

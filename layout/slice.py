@@ -33,18 +33,12 @@ STRIP_HALF = 0.82
 VIA2_PAD_HALF = 0.95
 STRAP_REACH = 1.2
 STRAP_PITCH_MAX = 0.8
-COLLECTOR_PITCH = 0.9
+COLLECTOR_PITCH = 1.2
+COLLECTOR_WIDTH = 0.2
 
-# Comparator rows and channel
-FINGER_MAX_UM = 5.0
-DEVICE_GAP = 0.45
-GATE_REACH = 0.4
-CONTACT_SPACE = 0.35
-TRACK_WIDTH = 0.2
-TRACK_SPACE = 0.3
-SUPPLY_WIDTH = 0.6
+# Comparator rows
+DEVICE_GAP = 0.8
 BAR_WIDTH = 0.3
-TAP_SPACING = 18.0
 
 
 def um(value):
@@ -179,8 +173,9 @@ class Drawing:
 
 def side_columns(count):
     """P and N by column, each side the other's image through the centre, so both share one
-    centroid and both sides see the dummy ring at one edge."""
-    pattern = "pnnpnppn"
+    centroid and both sides see the dummy ring at one edge. Most columns go in pairs, because each
+    boundary between a P and an N column couples the two top plates."""
+    pattern = "pnnppnnpnppnnppn"
     return [pattern[column % len(pattern)] for column in range(count)]
 
 
@@ -344,8 +339,9 @@ def draw_array(kit, drawing, units):
                     drawing.rect("Metal4", box(x - 0.1, y - 0.15, x + 0.1, high + 0.15))
                 drawing.rect("Via3", box(x - 0.095, y - 0.095, x + 0.095, y + 0.095))
                 xs.append(x)
-            drawing.rect("Metal3", box(min(xs) - 0.2, y - 0.15, edge, y + 0.15))
-            pins[net] = ("Metal3", edge - 0.3, y, box(edge - 0.6, y - 0.15, edge, y + 0.15))
+            half = COLLECTOR_WIDTH / 2
+            drawing.rect("Metal3", box(min(xs) - 0.2, y - half, edge, y + half))
+            pins[net] = ("Metal3", edge - 0.3, y, box(edge - 0.6, y - half, edge, y + half))
     extent = {"left": left - PLATE_HALF, "right": edge, "bottom": bottom - PLATE_HALF - 1.0 - 15 * COLLECTOR_PITCH,
               "top": top + PLATE_HALF + 1.0 + 15 * COLLECTOR_PITCH, "middle": (bottom + top) / 2}
     return spines, top_of, pins, extent
@@ -353,10 +349,37 @@ def draw_array(kit, drawing, units):
 
 # Comparator rows
 
-def fingers(width, given):
-    """Finger count that keeps fingers under the row's height and on the 10 nm grid."""
+# Each row lists its devices from the axis outwards on the left; the right holds their partners.
+# A device drawn on both sides is halved.
+ROWS = [
+    {"kind": "nmos", "gate": "above", "devices": ["xinn", "xinp", "xtail", "xswn"]},
+    {"kind": "nmos", "gate": "above", "devices": ["xlan", "xbaan", "xbabn", "xckbn", "xckan", "xsetm", "xsetn"]},
+    {"kind": "pmos", "gate": "below", "devices": ["xlap", "xrap", "xrdp", "xckbp", "xbaap", "xbabp", "xbaaq", "xckap",
+                                                   "xsetp", "xsetq"]},
+]
+PARTNERS = {
+    "xinn": "xinn", "xinp": "xinp", "xtail": "xtail", "xswn": "xswp", "xckbn": "xckbn", "xckan": "xckan",
+    "xckbp": "xckbp", "xckap": "xckap", "xlan": "xlbn", "xbaan": "xbban", "xbabn": "xbbbn", "xlap": "xlbp",
+    "xrap": "xrbp", "xrdp": "xrdn", "xbaaq": "xbbaq", "xbaap": "xbbap", "xbabp": "xbbbp",
+    "xsetn": "xresetn", "xsetm": "xresetm", "xsetp": "xresetp", "xsetq": "xresetq",
+}
+ROW_HEIGHT = {"nmos": 4.0, "pmos": 2.0}
+ROW_GAP = [1.3, 1.9]
+SLOT_BASE = 0.35
+INNER_EDGE = 0.4   # far enough off the axis that the first devices' tracks and their images share a slot
+SLOT_PITCH = [0.9, 0.45, 0.45]
+WIRE = 0.2
+WIRE_SPACE = 0.22
+CORE_HALF = 4.0
+BARS = (-1.45, -2.65)
+SHIELDS = (-0.85, -3.25)
+CLUSTER_GAP = 8.0
+
+
+def fingers(width, largest):
+    """Finger count that keeps fingers within the row's height and on the 10 nm grid."""
     nm = round(width * 1e9)
-    count = max(given, math.ceil(width * 1e6 / FINGER_MAX_UM - 1e-9))
+    count = max(1, math.ceil(width * 1e6 / largest - 1e-9))
     while nm % count or (nm // count) % 10:
         count += 1
         if count > 64:
@@ -364,64 +387,19 @@ def fingers(width, given):
     return count
 
 
-def split_halves(device):
-    """Two halves of a device that has no mirror partner, where both halves can be drawn."""
+def halves(device, suffix):
     total_nm = round(device["w"] * device["m"] * 1e9)
-    half = total_nm // 2
-    if total_nm % 20 or half < 1000:
-        return None
-    halves = []
-    for suffix in ("l", "r"):
-        halves.append(dict(device, name=device["name"] + suffix, origin=device["name"], w=half * 1e-9, m=1))
-    return halves
+    if total_nm % 20:
+        raise SystemExit(f"slice: cannot halve {device['name']} on the 10 nm grid")
+    return dict(device, name=device["name"] + suffix, w=total_nm / 2 * 1e-9, m=1)
 
 
-def find_pairs(devices, left_nets, right_nets):
-    """Mirror pairs by name, size and model, each ordered left first."""
-    swaps = {"a": "b", "b": "a", "p": "n", "n": "p"}
-    by_name = {device["name"]: device for device in devices}
-    pairs, used = [], set()
-    for device in devices:
-        if device["name"] in used:
-            continue
-        name = device["name"]
-        for index, char in enumerate(name):
-            if char not in swaps:
-                continue
-            other = by_name.get(name[:index] + swaps[char] + name[index + 1:])
-            if (other is None or other["name"] in used or other is device
-                    or (other["model"], other["w"], other["l"], other["ng"], other["m"])
-                    != (device["model"], device["w"], device["l"], device["ng"], device["m"])):
-                continue
-            pairs.append([device, other])
-            used |= {device["name"], other["name"]}
-            break
-    singles = [device for device in devices if device["name"] not in used]
-
-    # Give each pair its side from the nets already known to be left or right
-    left, right = left_nets, right_nets
-    undecided = list(pairs)
-    for _ in range(len(pairs) + 1):
-        progress = []
-        for pair in undecided:
-            scores = [sum((device[t] in left) - (device[t] in right) for t in "dgs") for device in pair]
-            if scores[0] != scores[1]:
-                if scores[1] > scores[0]:
-                    pair.reverse()
-                progress.append(pair)
-                for device, side in ((pair[0], left), (pair[1], right)):
-                    side |= {device[t] for t in "ds"} - {"vdd", "vss"}
-        undecided = [pair for pair in undecided if pair not in progress]
-        if not progress:
-            break
-    for pair in undecided:
-        if pair[1]["name"] < pair[0]["name"]:
-            pair.reverse()
-    return pairs, singles
+def overlaps(a, b, clearance):
+    return a[0] < b[2] + clearance and b[0] < a[2] + clearance and a[1] < b[3] + clearance and b[1] < a[3] + clearance
 
 
 class Comparator:
-    """Two mirrored rows of devices with one routing channel between them."""
+    """The comparator and top-plate switches in three mirrored rows, wired over the devices."""
 
     def __init__(self, kit, layout, devices, bar_nets):
         self.kit = kit
@@ -429,312 +407,558 @@ class Comparator:
         self.cell = layout.create_cell("slice_core")
         self.draw = Drawing(layout, self.cell)
         self.bar_nets = bar_nets
-        self.terminals = defaultdict(list)
-        self.bar_points = defaultdict(list)
-        self.mirror = {}
-        self.left_nets, self.right_nets = {bar_nets[0]}, {bar_nets[1]}
+        self.by_role = {}
         for device in devices:
             expected = "vss" if device["model"] == "sg13_lv_nmos" else "vdd"
             if device["b"] != expected:
                 raise SystemExit(f"slice: {device['name']} has its bulk on {device['b']}, not {expected}")
-        self.nmos = [device for device in devices if device["model"] == "sg13_lv_nmos"]
-        self.pmos = [device for device in devices if device["model"] == "sg13_lv_pmos"]
-
-        # Count each net's steps from the input pair's drains
-        self.level = {}
-        frontier = {device["d"] for device in devices if device["g"] in bar_nets}
-        step = 0
-        while frontier:
-            for net in frontier:
-                self.level.setdefault(net, step)
-            touching = [device for device in devices if {device[t] for t in "dgs"} & frontier]
-            frontier = {device[t] for device in touching for t in "dgs"} - set(self.level) - {"vdd", "vss"} - set(bar_nets)
-            step += 1
-        for device in self.pmos:
-            if {device[t] for t in "dgs"} & set(bar_nets):
-                raise SystemExit(f"slice: {device['name']} is a PMOS on a top plate, which the rows cannot reach")
-
-    def row_order(self, devices, first):
-        """Left half of a row from the centre outwards; the right half is its mirror image."""
-        found, singles = find_pairs(devices, self.left_nets, self.right_nets)
-        pairs, drawn_singles = [], []
-
-        # Split the input pair into a common-centroid quad, its vin halves inside
-        for pair in found:
-            if pair[0]["g"] in self.bar_nets:
-                outer, inner = (split_halves(device) for device in pair)
-                if outer is None or inner is None:
-                    raise SystemExit(f"slice: cannot halve the input pair {pair[0]['name']}")
-                pairs += [inner, outer]
-            else:
-                pairs.append(pair)
-        for device in singles:
-            halves = split_halves(device)
-            if halves is None:
-                drawn_singles.append(device)
-            else:
-                pairs.append(halves)
-
-        # Order outwards by distance from the input pair's drains, the top-plate switches next to it
-        def rank(pair):
-            nets = {pair[0][t] for t in "dgs"}
-            if pair[0]["g"] in self.bar_nets:
-                return (0, 0)
-            if nets & set(self.bar_nets):
-                return (0, 1)
-            level = min(self.level.get(net, 50) for net in nets - {"vdd", "vss"}) if nets - {"vdd", "vss"} else 50
-            return (1 + level, first.index(pair[0].get("origin", pair[0]["name"])))
-
-        pairs.sort(key=rank)
-        for left, right in pairs:
+            self.by_role[device["name"].split("_")[-1]] = device
+        roles = {role for row in ROWS for role in row["devices"]} | set(PARTNERS.values())
+        if set(self.by_role) != roles:
+            raise SystemExit(f"slice: the comparator's devices {sorted(set(self.by_role) ^ roles)} have no place in the rows")
+        self.mirror = {}
+        for role, partner in PARTNERS.items():
             for terminal in "dgs":
-                if left[terminal] != right[terminal]:
-                    self.mirror[left[terminal]] = right[terminal]
-                    self.mirror[right[terminal]] = left[terminal]
-                else:
-                    self.mirror.setdefault(left[terminal], left[terminal])
-        return pairs, drawn_singles
+                a, b = self.by_role[role][terminal], self.by_role[partner][terminal]
+                if a != b:
+                    self.mirror[a], self.mirror[b] = b, a
+        self.tracks = defaultdict(list)      # net: [(row, y, x1, x2, strip xs)]
+        self.gates = []                      # (row, net, x1, x2, y, contact xs, side)
+        self.bar_points = defaultdict(list)
+        self.metal2 = []                     # drawn or kept shapes: (box, net)
+        self.metal3 = []
+        self.buses = []
+        self.labels = {}
 
-    def active_width(self, cell):
+    # Devices
+
+    def device_cell(self, device, largest):
+        total = device["w"] * device["m"]
+        count = fingers(total, largest)
+        kind = "nmos" if device["model"] == "sg13_lv_nmos" else "pmos"
+        cell = self.kit.cell(kind, w=f"{total * 1e6:.3f}u", l=f"{device['l'] * 1e6:.3f}u", ng=count)
+        return cell, total * 1e6 / count
+
+    def footprint(self, cell):
         return max(shape.right for shape in self.kit.shapes(cell, "Activ")) / 1000
 
-    def device_cell(self, device):
-        count = fingers(device["w"] * device["m"], device["ng"])
-        width = device["w"] * device["m"] / count
-        kind = "nmos" if device["model"] == "sg13_lv_nmos" else "pmos"
-        # The PCell's w is the total over its fingers
-        total = device["w"] * device["m"] * 1e6
-        return self.kit.cell(kind, w=f"{total:.3f}u", l=f"{device['l'] * 1e6:.3f}u", ng=count), width * 1e6
+    def place(self, row, device, x, base, mirrored, gate_side):
+        """Place a device with its active's inner edge at x; mirrored devices grow to the left."""
+        cell, finger = self.device_cell(device, ROW_HEIGHT[row["kind"]])
+        width = self.footprint(cell)
+        x0 = -x if mirrored else x
+        trans = db.Trans(db.Trans.M90, um(x0), um(base)) if mirrored else db.Trans(um(x0), um(base))
+        self.draw.place(cell, trans)
+        sign = -1 if mirrored else 1
 
-    def place_row(self, devices, pmos, base_y):
-        """Place one row and return its half width."""
-        pairs, singles = self.row_order(devices, [device["name"] for device in devices])
-        placed = []
-        tap = "ntap1" if pmos else "ptap1"
-        tap_size = 1.0 if pmos else 0.78
-
-        # Put the devices that have no partner on the axis, or else a tap there, and add a pair of
-        # taps whenever the last is far behind
-        last_tap = 0.0
-        if singles:
-            span = sum(self.active_width(self.device_cell(device)[0]) + GATE_REACH + CONTACT_SPACE + DEVICE_GAP
-                       for device in singles)
-            cursor = -span / 2 + DEVICE_GAP / 2
-            for device in singles:
-                cell, width = self.device_cell(device)
-                placed.append((device, cell, width, cursor, False))
-                cursor += self.active_width(cell) + GATE_REACH + CONTACT_SPACE + DEVICE_GAP
-            x = span / 2 + DEVICE_GAP / 2
-        else:
-            self.tap(tap, -tap_size / 2, base_y, pmos)
-            x = tap_size / 2 + DEVICE_GAP
-        for pair in pairs + [None]:
-            if pair is None or x - last_tap > TAP_SPACING:
-                self.tap(tap, -x - tap_size, base_y, pmos)
-                self.tap(tap, x, base_y, pmos)
-                last_tap = x
-                x += tap_size + DEVICE_GAP
-            if pair is None:
-                break
-            cell, width = self.device_cell(pair[0])
-            length = self.active_width(cell) + GATE_REACH + CONTACT_SPACE
-            placed.append((pair[0], cell, width, -x - length, True))
-            placed.append((pair[1], cell, width, x, False))
-            x += length + DEVICE_GAP
-        for device, cell, width, origin, mirrored in placed:
-            self.draw_device(device, cell, width, origin, mirrored, pmos, base_y)
-        return x
-
-    def draw_device(self, device, cell, width, origin, mirrored, pmos, base_y):
-        """Place a device; origin is the left end of its footprint."""
-        active = self.active_width(cell)
-        footprint = active + GATE_REACH + CONTACT_SPACE
-        if mirrored:
-            x0 = origin + footprint
-        else:
-            x0 = origin
-        sign_x = -1 if mirrored else 1
-        sign_y = -1 if pmos else 1
-        y0 = base_y + width if pmos else base_y
-
-        def to_block(x, y):
-            return x0 + sign_x * x, y0 + sign_y * y
-
-        rotation = {(False, False): db.Trans.R0, (True, False): db.Trans.M90,
-                    (False, True): db.Trans.M0, (True, True): db.Trans.R180}[(mirrored, pmos)]
-        self.draw.place(cell, db.Trans(um(x0), um(y0)) * rotation)
-
-        def rect(layer, x1, y1, x2, y2):
-            ax, ay = to_block(x1, y1)
-            bx, by = to_block(x2, y2)
-            self.draw.rect(layer, box(ax, ay, bx, by))
-
-        # Terminals on the source and drain strips
-        strips = sorted({(shape.left, shape.right) for shape in self.kit.shapes(cell, "Metal1")})
-        gates = sorted({(shape.left, shape.right) for shape in self.kit.shapes(cell, "GatPoly")})
-        for index, (x1, x2) in enumerate(strips):
-            x = (x1 + x2) / 2000
+        strips = sorted({(shape.left + shape.right) / 2000 for shape in self.kit.shapes(cell, "Metal1")})
+        for index, strip in enumerate(strips):
             net = device["s"] if index % 2 == 0 else device["d"]
-            if net in self.bar_nets:
-                rect("Metal1", x - 0.08, -0.1, x + 0.08, 0.2)
-                self.bar_points[net].append(to_block(x, 0))
-            else:
-                # Widen the strip under its via to meet the minimum metal area
-                rect("Metal1", x - 0.145, width - 0.42, x + 0.145, width)
-                self.terminals[net].append((*to_block(x, width - 0.105), pmos))
+            self.strips.append((net, x0 + sign * strip, finger))
 
-        # Gate bar and contact, on the channel side or the bar side
-        outside = device["g"] in self.bar_nets
-        y1, y2 = (-0.48, -0.18) if outside else (width + 0.18, width + 0.48)
-        contact_x = active + GATE_REACH
-        rect("GatPoly", gates[0][0] / 1000, y1, contact_x + 0.15, y2)
+        # Gate bar and its contacts
+        gates = sorted({(shape.left + shape.right) / 2000 for shape in self.kit.shapes(cell, "GatPoly")})
+        xs = [x0 + sign * gate for gate in gates]
+        left, right = min(xs), max(xs)
+        if gate_side == "above":
+            y1, y2 = base + finger + 0.18, base + finger + 0.48
+        else:
+            y1, y2 = base - 0.48, base - 0.18
         middle = (y1 + y2) / 2
-        rect("Cont", contact_x - 0.08, middle - 0.08, contact_x + 0.08, middle + 0.08)
-        rect("Metal1", contact_x - 0.16, middle - 0.16, contact_x + 0.16, middle + 0.16)
-        if outside:
-            self.bar_points[device["g"]].append(to_block(contact_x, middle))
-        else:
-            self.terminals[device["g"]].append((*to_block(contact_x, middle), pmos))
+        self.draw.rect("GatPoly", box(left - 0.15, y1, right + 0.15, y2))
+        for gate_x in xs:
+            self.draw.rect("Cont", box(gate_x - 0.08, middle - 0.08, gate_x + 0.08, middle + 0.08))
+        line = (min(left - 0.13, (left + right) / 2 - 0.2), middle - 0.13, max(right + 0.13, (left + right) / 2 + 0.2), middle + 0.13)
+        self.draw.rect("Metal1", box(*line))
+        self.gates.append((row["index"], device["g"], line[0], line[2], middle, xs, 1 if gate_side == "above" else -1))
+        return width
 
-    def tap(self, kind, x, y, pmos):
-        if kind == "ptap1":
-            cell = self.kit.cell("ptap1", w="0.78u", l="0.78u")
-            net = "vss"
-        else:
-            cell = self.kit.cell("ntap1", w="1u", l="1u")
-            net = "vdd"
+    def tap(self, kind, x, base, height):
+        """A substrate or well tap as tall as its row, with its inner edge at x (negative x grows left)."""
         size = 0.78 if kind == "ptap1" else 1.0
-        self.draw.place(cell, db.Trans(um(x), um(y)))
-        self.terminals[net].append((x + size / 2, y + 0.25 if pmos else y + size - 0.25, pmos))
+        cell = self.kit.cell(kind, w=f"{size}u", l=f"{height}u")
+        left = x - size if x < 0 else x
+        self.draw.place(cell, db.Trans(um(left), um(base)))
+        net = "vss" if kind == "ptap1" else "vdd"
+        self.strips.append((net, left + size / 2, height))
+        return size
+
+    # Rows
+
+    def build_rows(self):
+        base = 0.0
+        self.rows = []
+        for index, row in enumerate(ROWS):
+            row = dict(row, index=index, base=base)
+            self.strips = []
+            x = INNER_EDGE
+            for role in row["devices"]:
+                partner = PARTNERS[role]
+                if partner == role:
+                    left, right = halves(self.by_role[role], "l"), halves(self.by_role[role], "r")
+                else:
+                    left, right = self.by_role[role], self.by_role[partner]
+                # The input pair takes its gates from the bars below the row
+                gate_side = "below" if left["g"] in self.bar_nets else row["gate"]
+                width = self.place(row, left, x, base, True, gate_side)
+                self.place(row, right, x, base, False, gate_side)
+                x += width + DEVICE_GAP
+            tap = "ptap1" if row["kind"] == "nmos" else "ntap1"
+            self.tap(tap, -x, base, ROW_HEIGHT[row["kind"]])
+            x += self.tap(tap, x, base, ROW_HEIGHT[row["kind"]]) + 0.3
+            row["half"] = x
+            row["strips"] = self.strips
+            self.rows.append(row)
+            if row["kind"] == "pmos":
+                self.draw.rect("NWell", box(-x - 0.1, base - 0.4, x + 0.1, base + ROW_HEIGHT["pmos"] + 0.4))
+            if index + 1 < len(ROWS):
+                base += ROW_HEIGHT[row["kind"]] + ROW_GAP[index]
+        self.top = base + ROW_HEIGHT[ROWS[-1]["kind"]] + 0.6
+
+    # Wiring
+
+    def free(self, layer_list, shape, net, clearance=WIRE_SPACE):
+        return all(other_net == net or not overlaps(shape, other, clearance) for other, other_net in layer_list)
+
+    def assign_slots(self, row):
+        """One Metal2 track per net and row over the devices, on the lowest slot that fits."""
+        base = row["base"]
+        by_net = defaultdict(list)
+        for net, x, finger in row["strips"]:
+            by_net[net].append((x, finger))
+        for gate in self.gates:
+            if gate[0] == row["index"]:
+                self.metal2.append(((gate[2], gate[4] - 0.13, gate[3], gate[4] + 0.13), ("kept", gate[1])))
+
+        # Split a net's strips into a cluster on each side
+        clusters = []
+        for net, points in by_net.items():
+            if net in self.bar_nets:
+                continue
+            points = sorted(points)
+            group = [points[0]]
+            for point in points[1:]:
+                if point[0] - group[-1][0] > CLUSTER_GAP:
+                    clusters.append((net, group))
+                    group = []
+                group.append(point)
+            clusters.append((net, group))
+
+        # Give the pair drains one span each, the same for both
+        drains = {self.by_role["xinp"]["d"], self.by_role["xinn"]["d"]}
+        if row["index"] == 0:
+            merged = [(net, [point for other, group in clusters if other == net for point in group]) for net in drains]
+            clusters = [item for item in clusters if item[0] not in drains] + merged
+            quad = [x for net, group in merged for x, _ in group]
+
+        def span(net, points):
+            x1, x2 = min(x for x, _ in points) - 0.2, max(x for x, _ in points) + 0.2
+            if net in drains and row["index"] == 0:
+                x1, x2 = min(quad) - 0.2, max(quad) + 0.2
+            if x2 - x1 < 0.8:
+                middle = (x1 + x2) / 2
+                x1, x2 = middle - 0.4, middle + 0.4
+            return x1, x2
+
+        def image(item):
+            net, points = item
+            xs = sorted(round(-x, 3) for x, _ in points)
+            for other in clusters:
+                if other[0] == self.mirror.get(net, net) and sorted(round(x, 3) for x, _ in other[1]) == xs:
+                    return other
+            return None
+
+        # Put each cluster and its mirror image on the lowest slot free for both. In the pair's row the
+        # drain tracks go between two tail tracks, so that both couple to the tail alike.
+        order = sorted(clusters, key=lambda item: -(max(x for x, _ in item[1]) - min(x for x, _ in item[1])))
+        if row["index"] == 0:
+            first = [self.by_role["xinp"]["s"], self.by_role["xinp"]["d"], self.by_role["xinn"]["d"]]
+            order.sort(key=lambda item: first.index(item[0]) if item[0] in first else len(first))
+        done = []
+        for item in order:
+            if any(item is other for other in done):
+                continue
+            partner = image(item)
+            group = [item]
+            if partner is not None and partner is not item:
+                (a1, a2), (b1, b2) = span(*item), span(*partner)
+                if a2 + WIRE_SPACE < b1 or b2 + WIRE_SPACE < a1:
+                    group.append(partner)
+            highest = min(finger for _, points in group for _, finger in points) - 0.2
+            if row["gate"] == "below":
+                # Short devices reach their tracks over the free row height above them
+                highest = ROW_HEIGHT[row["kind"]] - 0.2
+            slot = SLOT_BASE
+            while True:
+                if slot > highest + 1e-9:
+                    raise SystemExit(f"slice: no track fits {item[0]} in comparator row {row['index']}")
+                y = base + slot
+                shapes = [((*span(net, points), y - WIRE / 2, y + WIRE / 2), net) for net, points in group]
+                shapes = [((x1, y1, x2, y2), net) for (x1, x2, y1, y2), net in shapes]
+                if all(self.free(self.metal2, shape, net) for shape, net in shapes):
+                    break
+                slot += SLOT_PITCH[row["index"]]
+            for (shape, net), (_, points) in zip(shapes, group):
+                self.metal2.append((shape, net))
+                self.draw.rect("Metal2", box(*shape))
+                for x, finger in points:
+                    self.draw.rect("Metal1", box(x - 0.125, y - 0.145, x + 0.125, y + 0.145))
+                    if y + 0.145 > base + finger:
+                        self.draw.rect("Metal1", box(x - 0.08, base + finger / 2, x + 0.08, y))
+                    self.draw.rect("Via1", box(x - 0.095, y - 0.095, x + 0.095, y + 0.095))
+                self.tracks[net].append((row["index"], y, shape[0], shape[2], [x for x, _ in points]))
+            done += group
+
+        # Draw the second tail track over the pair
+        if row["index"] == 0:
+            tail = self.by_role["xinp"]["s"]
+            y = base + max(run[1] - base for net in drains for run in self.tracks[net] if run[0] == 0) + SLOT_PITCH[0]
+            shape = (min(quad) - 0.2, y - WIRE / 2, max(quad) + 0.2, y + WIRE / 2)
+            if y - base > ROW_HEIGHT["nmos"] - 0.2 or not self.free(self.metal2, shape, tail):
+                raise SystemExit("slice: no room for the second tail track over the input pair")
+            self.metal2.append((shape, tail))
+            self.draw.rect("Metal2", box(*shape))
+            for net, x, _ in row["strips"]:
+                if net == tail and shape[0] < x < shape[2]:
+                    self.draw.rect("Metal1", box(x - 0.125, y - 0.145, x + 0.125, y + 0.145))
+                    self.draw.rect("Via1", box(x - 0.095, y - 0.095, x + 0.095, y + 0.095))
+
+    def anchors(self, net):
+        """Places where a net's riser can land: its tracks and its gate lines."""
+        found = []
+        for row, y, x1, x2, xs in self.tracks[net]:
+            found.append(("track", y, x1, x2, sorted(xs), 0))
+        for row, gate_net, x1, x2, y, xs, side in self.gates:
+            if gate_net == net and net not in self.bar_nets:
+                found.append(("gate", y, x1, x2, sorted(xs), side))
+        return found
+
+    def riser_choices(self, anchor, target):
+        _, _, x1, x2, _, _ = anchor
+        first, last = math.ceil((x1 + 0.15) / 0.05 - 1e-6), math.floor((x2 - 0.15) / 0.05 + 1e-6)
+        return sorted((round(step * 0.05, 3) for step in range(first, last + 1)), key=lambda x: (abs(x - target), x))
+
+    def fits(self, net, layer_list, shape, plan, across=False):
+        """A shape clears every other net's, and meets its own net's either on one line or at spacing."""
+        for other, other_net in layer_list + plan:
+            if not overlaps(shape, other, WIRE_SPACE) or other_net == ("kept", net):
+                continue
+            if other_net != net:
+                return False
+            if across:
+                if abs(other[1] - shape[1]) > 1e-6 or abs(other[3] - shape[3]) > 1e-6:
+                    return False
+            elif abs(other[0] - shape[0]) > 1e-6 or abs(other[2] - shape[2]) > 1e-6:
+                return False
+        return True
+
+    def riser(self, anchor, x, y_end):
+        y = anchor[1]
+        low, high = min(y, y_end) - 0.15, max(y, y_end) + 0.15
+        if high - low < 0.75:
+            high = low + 0.75
+        shape = (x - WIRE / 2, low, x + WIRE / 2, high)
+        pad = None
+        if anchor[0] == "gate":
+            # Turn the gate's Metal2 pad away from the devices, into the gap between rows
+            side = anchor[5]
+            pad = (x - 0.13, min(y - 0.15 * side, y + 0.45 * side), x + 0.13, max(y - 0.15 * side, y + 0.45 * side))
+        return shape, pad
+
+    def clear_of_core(self, net, bus):
+        """The decision latch's buses keep off the latch and the pair, whose nodes they would kick as dec switches."""
+        if net.split("_")[-1] not in ("dec", "decb"):
+            return True
+        core = (-CORE_HALF, self.rows[0]["base"], CORE_HALF, self.rows[2]["base"] + ROW_HEIGHT["pmos"] + 0.3)
+        return not overlaps(bus, core, 0)
+
+    def plan_edge(self, net, a, b, plan3, plan2, plan4, left=False):
+        """Risers and a bus that join two anchors, or None; with left, only on the left half or on the axis."""
+        middle_x = ((a[2] + a[3]) / 2 + (b[2] + b[3]) / 2) / 2
+
+        def choices(anchor, target):
+            found = self.riser_choices(anchor, target)
+            return [x for x in found if x <= -0.3 or abs(x) < 1e-6] if left else found
+
+        def accept(pieces):
+            for layer, shape in pieces:
+                if shape is None:
+                    continue
+                existing, plan = {3: (self.metal3, plan3), 2: (self.metal2, plan2), 4: (self.buses, plan4)}[layer]
+                if not self.fits(net, existing, shape, plan, layer == 4):
+                    return False
+            return True
+
+        # Gate risers leave their lines away from the devices, so that the devices' own tracks stay reachable
+        def outward(anchor, y):
+            return anchor[0] != "gate" or (y - anchor[1]) * anchor[5] >= 0
+
+        # One straight riser where both anchors share an x
+        common = sorted(set(choices(a, middle_x)) & set(choices(b, middle_x)), key=lambda x: abs(x - middle_x))
+        if not (outward(a, b[1]) and outward(b, a[1])):
+            common = []
+        for x in common:
+            shape, pad_a = self.riser(a, x, b[1])
+            _, pad_b = self.riser(b, x, a[1])
+            if accept([(3, shape), (2, pad_a), (2, pad_b)]):
+                return [(3, shape), (2, pad_a), (2, pad_b)], [(x, a), (x, b)], []
+
+        # Otherwise a riser at each and a Metal4 bus between them
+        low, high = sorted((a[1], b[1]))
+        buses = [low + step * 0.15 for step in range(int((high - low) / 0.15) + 1)]
+        buses.sort(key=lambda y: abs(y - (low + high) / 2))
+        buses += [low - step * 0.15 for step in range(1, int((low + 0.5) / 0.15))]
+        buses += [high + step * 0.15 for step in range(1, int((self.top + 1.0 - high) / 0.15))]
+        target_a, target_b = (b[2] + b[3]) / 2, (a[2] + a[3]) / 2
+        for bus_y in buses:
+            if not (outward(a, bus_y) and outward(b, bus_y)):
+                continue
+            for xa in choices(a, target_a)[:40]:
+                riser_a, pad_a = self.riser(a, xa, bus_y)
+                if not accept([(3, riser_a), (2, pad_a)]):
+                    continue
+                for xb in choices(b, target_b)[:40]:
+                    riser_b, pad_b = self.riser(b, xb, bus_y)
+                    bus = (min(xa, xb) - 0.15, bus_y - WIRE / 2, max(xa, xb) + 0.15, bus_y + WIRE / 2)
+                    if bus[2] - bus[0] < 0.75:
+                        bus = ((xa + xb) / 2 - 0.375, bus[1], (xa + xb) / 2 + 0.375, bus[3])
+                    if not accept([(3, riser_b), (2, pad_b), (4, bus)]) or not self.clear_of_core(net, bus):
+                        continue
+                    if overlaps(riser_a, riser_b, WIRE_SPACE) and abs(xa - xb) > 1e-6:
+                        continue
+                    pieces = [(3, riser_a), (2, pad_a), (3, riser_b), (2, pad_b), (4, bus)]
+                    return pieces, [(xa, a), (xb, b)], [(xa, bus_y), (xb, bus_y)]
+        return None
+
+    def route(self, net, mirror=None):
+        """Join a net's anchors along a spanning tree, each edge by its own riser pair and bus."""
+        anchors = self.anchors(net)
+        if len(anchors) < 2:
+            return None
+        stores = {3: self.metal3, 2: self.metal2, 4: self.buses}
+
+        def flip(pieces, lands, vias):
+            return ([(layer, None if shape is None else (-shape[2], shape[1], -shape[0], shape[3])) for layer, shape in pieces],
+                    [(-x, anchor) for x, anchor in lands], [(-x, y) for x, y in vias])
+
+        def ours(lands):
+            return all(any(kind == anchor[0] and abs(y - anchor[1]) < 1e-6 and anchor[2] < x < anchor[3] for anchor in anchors)
+                       for x, (kind, y) in lands)
+
+        def fitting(pieces, plans):
+            return all(shape is None or self.fits(net, stores[layer], shape, plans[layer], layer == 4) for layer, shape in pieces)
+
+        # Copy the mirror net's wiring, moving a bus that meets the mirror net's own to a free height
+        if mirror is not None:
+            pieces, lands, vias = flip(mirror["pieces"], mirror["lands"], mirror["vias"])
+            if ours(lands):
+                empty = {2: [], 3: [], 4: []}
+                guards = []
+                for index, (layer, shape) in enumerate(pieces):
+                    if layer != 4 or self.fits(net, self.buses, shape, [], True):
+                        continue
+                    y = (shape[1] + shape[3]) / 2
+                    ends = [x for x, via_y in vias if abs(via_y - y) < 1e-6 and shape[0] < x < shape[2]]
+                    # Move the decision latch's crossing far, so that dec and decb do not run side by side.
+                    # The latch nodes' crossing stays close, where both see the same neighbours.
+                    steps = (1, -1, 2, -2, 3, -3, 4, -4)
+                    if net.split("_")[-1] in ("dec", "decb"):
+                        steps = (6, -6, 5, -5, 4, -4, 3, -3, 2, -2, 1, -1)
+                    for step in steps:
+                        moved_y = y + step * 0.15
+                        bus = (shape[0], moved_y - WIRE / 2, shape[2], moved_y + WIRE / 2)
+                        stretched = {}
+                        for other_index, (other_layer, riser) in enumerate(pieces):
+                            middle = (riser[0] + riser[2]) / 2 if riser else None
+                            if other_layer == 3 and any(abs(middle - x) < 1e-6 for x in ends) and riser[1] <= y <= riser[3]:
+                                stretched[other_index] = (riser[0], min(riser[1], moved_y - 0.15), riser[2], max(riser[3], moved_y + 0.15))
+                        if self.fits(net, self.buses, bus, [], True) and all(self.fits(net, self.metal3, riser, [], False) for riser in stretched.values()):
+                            pieces[index] = (4, bus)
+                            for other_index, riser in stretched.items():
+                                pieces[other_index] = (3, riser)
+                            vias = [(x, moved_y) if abs(via_y - y) < 1e-6 and any(abs(x - end) < 1e-6 for end in ends) else (x, via_y)
+                                    for x, via_y in vias]
+                            if net.split("_")[-1] not in ("dec", "decb"):
+                                guards.append((min(shape[0], -shape[2]), min(y, moved_y), max(shape[2], -shape[0]), max(y, moved_y)))
+                            break
+                if fitting(pieces, empty):
+                    wiring = self.commit(net, pieces, lands, vias)
+
+                    # Keep other nets a track clear of the latch nodes' crossings. A later net beside the
+                    # first crossing only couples into one latch node, which cki did at 10 mV of offset.
+                    for x1, low, x2, high in guards:
+                        for guard_y in (low - 0.45, high + 0.45):
+                            self.buses.append(((x1, guard_y - WIRE / 2, x2, guard_y + WIRE / 2), ("kept", "guard")))
+                    return wiring
+
+        # Wire a net that is its own image on the left only, then mirror it
+        image = sorted((round(-a[3], 3), round(-a[2], 3), round(a[1], 3), a[0]) for a in anchors)
+        if net not in self.mirror and image == sorted((round(a[2], 3), round(a[3], 3), round(a[1], 3), a[0]) for a in anchors):
+            subset = [a for a in anchors if (a[2] + a[3]) / 2 < 1e-6]
+            found = self.spanning(net, subset, left=True)
+            if found is not None:
+                pieces, lands, vias = found
+                crossing = any(abs(a[2] + a[3]) < 1e-6 for a in subset)
+                if not crossing:
+                    bridge = self.bridge(net, pieces)
+                    if bridge is not None:
+                        pieces, vias = pieces + [bridge[0]], vias + [bridge[1]]
+                        crossing = True
+                if crossing:
+                    flipped = flip(pieces, lands, vias)
+                    plans = {2: [], 3: [], 4: []}
+                    for layer, shape in pieces:
+                        if shape is not None:
+                            plans[layer].append((shape, net))
+                    if fitting(flipped[0], plans):
+                        return self.commit(net, pieces + flipped[0], lands + flipped[1], vias + flipped[2])
+
+        found = self.spanning(net, anchors)
+        if found is None:
+            raise SystemExit(f"slice: no riser and bus fit the comparator net {net}")
+        return self.commit(net, *found)
+
+    def spanning(self, net, anchors, left=False):
+        def centre(anchor):
+            return (anchor[2] + anchor[3]) / 2, anchor[1]
+
+        def distance(a, b):
+            (ax, ay), (bx, by) = centre(a), centre(b)
+            return abs(ax - bx) + abs(ay - by)
+
+        joined, rest = [anchors[0]], anchors[1:]
+        plans = {2: [], 3: [], 4: []}
+        pieces, lands, vias = [], [], []
+        while rest:
+            options = sorted(((distance(a, b), index, a, b) for index, b in enumerate(rest) for a in joined), key=lambda item: item[:2])
+            for _, index, a, b in options:
+                found = self.plan_edge(net, a, b, plans[3], plans[2], plans[4], left)
+                if found:
+                    break
+            else:
+                return None
+            new_pieces, new_lands, new_vias = found
+            for layer, shape in new_pieces:
+                if shape is not None:
+                    plans[layer].append((shape, net))
+            pieces += new_pieces
+            lands += [(x, (anchor[0], anchor[1])) for x, anchor in new_lands]
+            vias += new_vias
+            joined.append(b)
+            rest.pop(index)
+        return pieces, lands, vias
+
+    def bridge(self, net, pieces):
+        """A Metal4 bus from a riser of the left half's wiring over the axis, where its image joins it."""
+        plans = [(shape, net) for layer, shape in pieces if layer == 4]
+        candidates = []
+        for layer, shape in pieces:
+            if layer == 3:
+                x = (shape[0] + shape[2]) / 2
+                for step in range(int((shape[3] - shape[1] - 0.3) / 0.15 + 1e-6) + 1):
+                    y = shape[1] + 0.15 + step * 0.15
+                    candidates.append((abs(x), (x - 0.15, y - WIRE / 2, 0.15, y + WIRE / 2), (x, y)))
+        for _, bus, via in sorted(candidates, key=lambda item: item[0]):
+            mirrored = (-bus[2], bus[1], -bus[0], bus[3])
+            if self.fits(net, self.buses, bus, plans, True) and self.fits(net, self.buses, mirrored, plans, True):
+                return (4, bus), via
+        return None
+
+    def commit(self, net, pieces, lands, vias):
+        layers = {2: ("Metal2", self.metal2), 3: ("Metal3", self.metal3), 4: ("Metal4", self.buses)}
+        for layer, shape in pieces:
+            if shape is None:
+                continue
+            name, store = layers[layer]
+            self.draw.rect(name, box(*shape))
+            store.append((shape, net))
+        for x, (kind, y) in set((round(x, 3), anchor) for x, anchor in lands):
+            self.draw.rect("Via2", box(x - 0.095, y - 0.095, x + 0.095, y + 0.095))
+            if kind == "gate":
+                self.draw.rect("Via1", box(x - 0.095, y - 0.095, x + 0.095, y + 0.095))
+        for x, y in set((round(x, 3), round(y, 3)) for x, y in vias):
+            self.draw.rect("Via3", box(x - 0.095, y - 0.095, x + 0.095, y + 0.095))
+        buses = [shape for layer, shape in pieces if layer == 4]
+        if buses:
+            bus = max(buses, key=lambda shape: shape[2] - shape[0])
+            self.labels[net] = ("Metal4", (bus[0] + bus[2]) / 2, (bus[1] + bus[3]) / 2, bus)
+        else:
+            riser = next(shape for layer, shape in pieces if layer == 3)
+            self.labels[net] = ("Metal3", (riser[0] + riser[2]) / 2, (riser[1] + riser[3]) / 2, riser)
+        return {"pieces": pieces, "lands": [(x, anchor) for x, anchor in lands], "vias": vias}
 
     def build(self):
-        kit, draw = self.kit, self.draw
+        self.build_rows()
+        for row in self.rows:
+            self.assign_slots(row)
 
-        # Place the NMOS row with its taps
-        nmos_half = self.place_row(self.nmos, False, 0.0)
-        nmos_top = max(self.device_cell(device)[1] for device in self.nmos) + 0.48 + 0.5
+        # Keep a riser free to take vss below the bars at the left tap, for the dummy ring
+        vss = min((run for run in self.tracks["vss"] if run[0] == 0), key=lambda run: min(run[4]))
+        x, y = min(vss[4]), vss[1]
+        self.bottom = SHIELDS[1] - 0.6
+        tie = (x - 0.15, self.bottom, x + 0.15, y + 0.15)
+        self.metal3.append((tie, "vss"))
+        self.draw.rect("Metal3", box(*tie))
+        self.draw.rect("Via2", box(x - 0.095, y - 0.095, x + 0.095, y + 0.095))
+        self.vss_tie = (x, self.bottom + 0.3)
 
-        # Draw the PMOS row in a cell of its own, so that its terminals are known before the channel is
-        core_drawing = self.draw
-        row_cell = self.layout.create_cell("slice_pmos")
-        self.draw = Drawing(self.layout, row_cell)
-        pmos_half = self.place_row(self.pmos, True, 0.0)
-        self.draw = core_drawing
+        # Keep the way out of every narrow gate line free for its own net
+        for row, net, x1, x2, y, xs, side in self.gates:
+            if x2 - x1 < 1.0 and net not in self.bar_nets:
+                x = round((x1 + x2) / 2 / 0.05) * 0.05
+                self.metal3.append(((x - WIRE / 2, min(y, y + 0.6 * side) - 0.15, x + WIRE / 2, max(y, y + 0.6 * side) + 0.15), ("kept", net)))
 
-        # Sort the nets into mirror pairs, nearest the input pair first, and the rest
-        nets = {device[t] for device in self.nmos + self.pmos for t in "dgs"} | {"vdd", "vss"}
+        # Wire the nets, each mirror pair alike
+        nets = {net for net in self.tracks} | {gate[1] for gate in self.gates}
         nets -= set(self.bar_nets)
-        pairs = sorted({tuple(sorted((net, self.mirror[net]), key=natural)) for net in nets
-                        if self.mirror.get(net, net) != net},
-                       key=lambda pair: (min(self.level.get(net, 50) for net in pair), natural(pair[0])))
-        lone = sorted((net for net in nets if self.mirror.get(net, net) == net and net not in ("vdd", "vss")), key=natural)
-
-        # A net whose terminals are not its mirror net's image, or its own, gets a track even about the axis
-        def imaged(net):
-            other = self.mirror.get(net, net)
-            ours = sorted(round(x, 3) for x, _, _ in self.terminals[net])
-            theirs = sorted(round(-x, 3) for x, _, _ in self.terminals[other])
-            return ours == theirs
-
-        def span(net):
-            xs = [x for x, _, _ in self.terminals[net]]
-            if not imaged(net):
-                xs += [-x for x, _, _ in self.terminals[self.mirror.get(net, net)]]
-                reach = max(abs(x) for x in xs)
-                return -reach - 0.3, reach + 0.3
-            return min(xs) - 0.3, max(xs) + 0.3
-
-        # Fence every mirror pair with vss shields, so that both nets of a pair see the same neighbours,
-        # and share one row between the two where their spans are apart. A shield between the two keeps
-        # their coupling, which counts twice while the latch regenerates, off the pair.
-        # Order the groups by their share of PMOS terminals, so that the stubs stay short
-        def pmos_share(group):
-            points = [pmos for net in group for _, _, pmos in self.terminals[net]]
-            return sum(points) / len(points)
-
-        groups = sorted([list(pair) for pair in pairs] + [[net] for net in lone], key=pmos_share)
-        rows = [["vss"]]
-        for group in groups:
-            if len(group) == 1:
-                rows.append(group)
+        mirror = self.mirror
+        critical = ["xa", "dp", "tail", "cki", "ckb", "ya", "outn", "ck", "dec", "vss", "vdd"]
+        order = []
+        for name in critical:
+            order += sorted(net for net in nets if net.split("_")[-1] == name)
+        order += sorted(nets - set(order), key=natural)
+        done = set()
+        for net in order:
+            if net in done:
                 continue
-            (a1, a2), (b1, b2) = span(group[0]), span(group[1])
-            if rows[-1] not in (["vss"], [None]):
-                rows.append([None])
-            rows += [group] if a2 + TRACK_SPACE < b1 or b2 + TRACK_SPACE < a1 else [[group[0]], [None], [group[1]]]
-            rows.append([None])
-        rows.append(["vdd"])
-        self.tracks, self.shields = {}, []
-        y = nmos_top + 0.2
-        for row in rows:
-            half = (SUPPLY_WIDTH if row[0] in ("vdd", "vss") else TRACK_WIDTH) / 2
-            for net in row:
-                if net is None:
-                    self.shields.append(y + half)
-                else:
-                    self.tracks[net] = (y + half, half)
-            y += 2 * half + TRACK_SPACE
-        pmos_base = y + 0.5 + 0.48 + 0.3
-
-        # Place the PMOS row, mirrored in y so that its channel side faces down
-        draw.place(row_cell, db.Trans(0, um(pmos_base)))
-        for net, points in self.terminals.items():
-            self.terminals[net] = [(x, y + pmos_base, True) if pmos else (x, y, False) for x, y, pmos in points]
-        pmos_height = max(self.device_cell(device)[1] for device in self.pmos)
-        half = max(pmos_half, nmos_half)
-        draw.rect("NWell", box(-pmos_half - 0.3, pmos_base - 0.35, pmos_half + 0.3, pmos_base + max(pmos_height, 1.0) + 0.35))
-
-        # Run every terminal straight to its track
-        self.track_start = {}
-        # Run the stubs of both nets of a pair to the far one of their rows, so that they match
-        for net, points in self.terminals.items():
-            track_y, track_half = self.tracks[net]
-            partner = self.tracks.get(self.mirror.get(net, net), (track_y, 0))[0]
-            for x, y, pmos in points:
-                if pmos:
-                    draw.place(kit.cell("via_stack", b_layer="Metal1", t_layer="Metal4", vn_columns=1, vn_rows=1), db.Trans(um(x), um(y)))
-
-                    # Lengthen the inner pads into the row to meet the minimum metal area
-                    for layer in ("Metal2", "Metal3"):
-                        draw.rect(layer, box(x - 0.145, y - 0.1, x + 0.145, y + 0.5))
-                    draw.rect("Metal4", box(x - 0.1, min(track_y, partner), x + 0.1, y))
-                    draw.place(kit.cell("via_stack", b_layer="Metal3", t_layer="Metal4", vn_columns=1, vn_rows=1), db.Trans(um(x), um(track_y)))
-                else:
-                    draw.place(kit.cell("via_stack", b_layer="Metal1", t_layer="Metal2", vn_columns=1, vn_rows=1), db.Trans(um(x), um(y)))
-                    draw.rect("Metal2", box(x - 0.1, y, x + 0.1, max(track_y, partner)))
-                    draw.place(kit.cell("via_stack", b_layer="Metal2", t_layer="Metal3", vn_columns=1, vn_rows=1), db.Trans(um(x), um(track_y)))
-            start, end = span(net)
-            draw.rect("Metal3", box(start, track_y - track_half, end, track_y + track_half))
-            self.track_start[net] = start
-
-        # Run the shields past every track and strap them to vss at both ends
-        shield_end = max(max(abs(self.track_start[net]) for net in self.tracks), half) + 0.6
-        vss_y = self.tracks["vss"][0]
-        for y in self.shields:
-            draw.rect("Metal3", box(-shield_end, y - TRACK_WIDTH / 2, shield_end, y + TRACK_WIDTH / 2))
-        if self.shields:
-            for x in (-shield_end + 0.15, shield_end - 0.15):
-                draw.rect("Metal2", box(x - 0.15, vss_y, x + 0.15, max(self.shields)))
-                for y in [vss_y] + self.shields:
-                    draw.place(kit.cell("via_stack", b_layer="Metal2", t_layer="Metal3", vn_columns=1, vn_rows=1), db.Trans(um(x), um(y)))
-            draw.rect("Metal3", box(-shield_end, vss_y - SUPPLY_WIDTH / 2, shield_end, vss_y + SUPPLY_WIDTH / 2))
+            wiring = self.route(net)
+            done.add(net)
+            other = mirror.get(net)
+            if other and other not in done:
+                self.route(other, wiring)
+                done.add(other)
+        for net, runs in self.tracks.items():
+            if net not in self.labels:
+                row, y, x1, x2, _ = runs[0]
+                self.labels[net] = ("Metal2", (x1 + x2) / 2, y, (x1, y - WIRE / 2, x2, y + WIRE / 2))
 
         # Join the input gates and top-plate switches on two Metal2 bars
+        for row, net, x1, x2, y, xs, _ in self.gates:
+            if net in self.bar_nets:
+                self.bar_points[net].append(((x1 + x2) / 2, y))
+        for net, x, finger in self.rows[0]["strips"]:
+            if net in self.bar_nets:
+                self.bar_points[net].append((x, 0.0))
         vip, vin = self.bar_nets
-        reach = max(abs(x) for points in self.bar_points.values() for x, _ in points) + 1.5
+        reach = self.rows[0]["half"] + 0.5
         self.bars = {}
-        for net, y in ((vin, -1.3), (vip, -1.9)):
-            draw.rect("Metal2", box(-reach, y - BAR_WIDTH / 2, reach, y + BAR_WIDTH / 2))
+
+        # Shield the upper bar from the pair's row and the lower bar from below, so that both bars have like neighbours
+        x = self.vss_tie[0]
+        for y in SHIELDS:
+            self.draw.rect("Metal2", box(-reach, y - WIRE / 2, reach, y + WIRE / 2))
+            self.draw.rect("Via2", box(x - 0.095, y - 0.095, x + 0.095, y + 0.095))
+        for net, y in ((vin, BARS[0]), (vip, BARS[1])):
+            self.draw.rect("Metal2", box(-reach, y - BAR_WIDTH / 2, reach, y + BAR_WIDTH / 2))
             for x, y_point in self.bar_points[net]:
-                draw.rect("Metal1", box(x - 0.08, y, x + 0.08, y_point))
-                draw.place(kit.cell("via_stack", b_layer="Metal1", t_layer="Metal2", vn_columns=1, vn_rows=1), db.Trans(um(x), um(y)))
+                self.draw.rect("Metal1", box(x - 0.13, y - 0.2, x + 0.13, y_point))
+                self.draw.rect("Via1", box(x - 0.095, y - 0.095, x + 0.095, y + 0.095))
             end = -reach if net == vip else reach
-            draw.place(kit.cell("via_stack", b_layer="Metal2", t_layer="Metal5", vn_columns=1, vn_rows=1), db.Trans(um(end), um(y)))
-            draw.place(kit.cell("via_stack", b_layer="Metal5", t_layer="TopMetal2", vn_columns=1, vn_rows=1), db.Trans(um(end), um(y)))
+            self.draw.place(self.kit.cell("via_stack", b_layer="Metal2", t_layer="Metal5", vn_columns=1, vn_rows=1), db.Trans(um(end), um(y)))
+            self.draw.place(self.kit.cell("via_stack", b_layer="Metal5", t_layer="TopMetal2", vn_columns=1, vn_rows=1), db.Trans(um(end), um(y)))
             for layer in ("Metal3", "Metal4"):
-                draw.rect(layer, box(end - 0.3, y - 0.3, end + 0.3, y + 0.3))
+                self.draw.rect(layer, box(end - 0.3, y - 0.3, end + 0.3, y + 0.3))
             self.bars[net] = (end, y)
-        self.bottom = -1.9 - 1.0
         return self
 
 
@@ -777,12 +1001,12 @@ def build(schematic, gds_path):
     def to_slice(x, y):
         return dx - y, dy + x
 
-    # Tie the dummy ring to vss on Metal4, under the bars and across the middle of the core
-    vss_x, _ = to_slice(0.0, core.tracks["vss"][0])
+    # Tie the dummy ring to vss on Metal4, below the bars
+    vss_x, vss_y = to_slice(*core.vss_tie)
     ring_x = extent["left"] + PLATE_HALF
-    drawing.place(kit.cell("via_stack", b_layer="Metal3", t_layer="Metal4", vn_columns=1, vn_rows=2), db.Trans(um(vss_x), um(dy)))
-    drawing.rect("Metal4", box(vss_x - 0.15, dy - 0.25, ring_x + 0.3, dy + 0.25))
-    drawing.rect("Via4", box(ring_x - 0.095, dy - 0.095, ring_x + 0.095, dy + 0.095))
+    drawing.rect("Via3", box(vss_x - 0.095, vss_y - 0.095, vss_x + 0.095, vss_y + 0.095))
+    drawing.rect("Metal4", box(vss_x - 0.15, vss_y - 0.15, ring_x + 0.3, vss_y + 0.15))
+    drawing.rect("Via4", box(ring_x - 0.095, vss_y - 0.095, ring_x + 0.095, vss_y + 0.095))
 
     # Run the top-plate wires on TopMetal2 from the spines to the bar ends, both on one line
     wire_x = sum(to_slice(*end)[0] for end in core.bars.values()) / 2
@@ -799,10 +1023,11 @@ def build(schematic, gds_path):
         if net in pins:
             layer, x, y, shape = pins[net]
             drawing.label(layer, net, x, y, shape)
-        elif net in core.tracks:
-            track_y, half = core.tracks[net]
-            x, y = to_slice(core.track_start[net] + 0.3, track_y)
-            drawing.label("Metal3", net, x, y, box(x - half, y - 0.3, x + half, y + 0.3))
+        elif net in core.labels:
+            layer, x, y, shape = core.labels[net]
+            x, y = to_slice(x, y)
+            corners = [to_slice(shape[0], shape[1]), to_slice(shape[2], shape[3])]
+            drawing.label(layer, net, x, y, box(*corners[0], *corners[1]))
         else:
             raise SystemExit(f"slice: the port {net} is drawn nowhere")
 

@@ -2,17 +2,17 @@
 
 ennsar3b is a 6-bit, 150 MS/s asynchronous SAR ADC hard macro in IHP SG13G2, built from sg13_lv devices only. It is meant for the digital power-control loop of a microcontroller, where it sits beside switching logic. Each conversion runs two cycles of three bits. In each cycle seven StrongARM comparators compare the input against seven references at once, so the first cycle picks one of eight segments of 8 LSB and the second resolves the segment to 1 LSB.
 
-Every comparator has its own differential capacitor DAC, which samples the input on its bottom plates through the legs of one bootstrapped NMOS switch per side. The top plates sit at vcm during track and open first at the sampling edge, after a delay taken from a replica of the input time constant. The bottom plates then switch to refp or refn, so each comparator sees its own DAC's threshold subtracted from the input, and no node is shared between comparators. A static ready detector tells the conversion logic when all seven comparators have decided and when all have reset. The logic is SystemVerilog and runs in ngspice through d_cosim and Verilator. Two timeouts force a comparator that is still undecided, one at about 1.5 ns into the conversion for the first cycle and the falling clock edge for the second.
+Every comparator has its own differential capacitor DAC, which samples the input on its bottom plates through the legs of one bootstrapped NMOS switch per side. The top plates sit at vcm during track and open first at the sampling edge, after a delay taken from a replica of the input time constant. The bottom plates then switch to refp or refn, so each comparator sees its own DAC's threshold subtracted from the input, and no node is shared between comparators. A static ready detector tells the conversion logic when all seven comparators have decided and when all have reset. The logic is SystemVerilog and runs in ngspice through d_cosim and Verilator. Each comparator holds its last decision in an SR latch through its own reset, so the logic can capture it after the comparator clock has fallen. The conversion window runs from the rising clock edge to an internal track edge (trk), which sampclk places about 1.0 ns after the falling clock edge with an rppd and cap_cmim delay. Two timeouts force a comparator that is still undecided, tmo1 at about 1.5 ns after the DAC has settled for the first cycle and the track edge for the second. After a timeout the comparator clock stays high until the logic has captured the decisions.
 
 ```
         bootstrap (x2) ---- boosted gates gp, gn --------------------+
  vinp --100R--+--------------- legs ---+                             |
  vinn --100R--+--------------- legs ---+                             v
- clk --> sampclk -- phi_top, phi_trk, en_drv, held, tmo1      dac_driver k (x7)
+ clk --> sampclk -- phi_top, phi_trk, en_drv, held, tmo1, trk dac_driver k (x7)
             |                                                 bottom plates bp, bn
             v                                                        v
          clkgen -- ck ------------------> slice k (x7) = dac_array + comparator
-            ^                                                        | outp, outn
+            ^                                                        | outp, outn, dec
  refp, refn --> refgen -- vcm                                        v
             +---- en1, c2 <-- sar_ctrl (SystemVerilog) <-- ready: done, idle, rdy
                                   | bits -> dac_driver
@@ -50,7 +50,7 @@ You need the tools listed below, with the IHP SG13G2 kit under `$PDK_ROOT`. The 
 make sine
 ```
 
-It runs the four adc_sine quarters side by side, about 8 CPU-minutes each. `make sine CORNER=ss_hot` runs another corner.
+It installs the Python packages it needs, builds the logic and the layout, and runs the four adc_sine quarters side by side, about 6 CPU-minutes each. It prints the record even when a row is missed, and fails only when a run fails. `make sine CORNER=ss_hot` runs another corner.
 
 All tests, which are the measurement tests, the logic testbench and reset test, and `signoff run` on every configuration in `signoff/`, run with
 
@@ -58,7 +58,7 @@ All tests, which are the measurement tests, the logic testbench and reset test, 
 make test
 ```
 
-`.ci/run` installs what the project uses, builds everything from source and runs `make test`.
+`.ci/run` installs what the project uses, builds everything from source and runs `make test`. Three more targets run outside CI: `make power` gives each block's share of the power at one corner (`CORNER=tt` by default), `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, and `make gds` draws the slice alone.
 
 ## Tools
 
@@ -68,6 +68,8 @@ make test
 | Verilator, through ngspice's `vlnggen` | the logic inside the converter benches |
 | Icarus Verilog | the logic testbench and reset test |
 | Python 3 with NumPy, Matplotlib and pytest | measurements, their tests, the plot |
+| KLayout's Python module with the kit's PCells (`$PYTHON_EXE`) | the slice layout script |
+| Magic, Netgen and KLayout's DRC, through `signoff` | extraction, LVS and DRC of the slice |
 | `signoff` | sign-off of every row |
 
 `signoff` is the project's sign-off command. It runs the benches at the corners and mismatch samples that each row names and holds each figure to its limit. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
@@ -78,8 +80,8 @@ make test
 |---|---|---|---|
 | vinp, vinn | in | 0.2 to 1.0 V, common mode 0.6 V | differential input, full scale +-0.8 V, codes clamp at 0 and 63 |
 | refp, refn | in | 1.0 V, 0.2 V | reference pair |
-| clk | in | 0 to vdd, 150 MHz, 50 % duty | low is track, the rising edge samples, high is the conversion window |
-| rst_n | in | logic | reset, released at a falling clk edge through two flops |
+| clk | in | 0 to vdd, 150 MHz, 50 % duty | the rising edge samples; the conversion window ends and track starts about 1.0 ns after the falling edge |
+| rst_n | in | logic | reset, released at an internal track edge through two flops |
 | code0 to code5 | out | logic | offset binary, clamp(floor(Vd / 25 mV) + 32, 0, 63) of the sample taken one rising edge earlier |
 | valid | out | logic | high once the code holds a conversion that started from a full track |
 | vdd, vss | supply | 1.08 to 1.32 V | one supply for analog and logic |
@@ -89,6 +91,7 @@ make test
 | folder | contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block, and the top `ennsar3b` |
+| `layout/` | the slice layout script |
 | `rtl/` | `sar_ctrl.sv` and its ngspice d_cosim wrapper |
 | `benches/` | ngspice decks, and the scripts that turn their records into figures |
 | `python/ennsar3b/` | the measurements: ideal quantizer, code error, SNDR, staircase, ripple, margin, power |

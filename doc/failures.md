@@ -61,3 +61,39 @@ The first assembled run, a short adc_sine run of 48 ns at tt, took 28 s of CPU p
 ## The logic model cannot have one 114-bit output
 
 ngspice's Verilator shim for d_cosim cannot pass a port wider than 32 bits. The model has one 19-bit input vector and four output vectors of 24 and 30 bits, declared in order, which the compiled model keeps, so the wrapper lists them as one 114-bit string.
+
+## Every first-cut converter run started with vcm near 0.05 V
+
+The converter benches set `.ic v(xadc.vcm)=0.8`, but the kit's cap_cmim is a 55 mohm resistor in series with the capacitor, and with uic the capacitor's inner node started at 0 V. The 2 pF decoupling capacitor and the fourteen top plates pulled vcm to about 0.05 V within 10 ps, and the slow divider then raised it only to about 0.7 V over a quarter. In a short adc_skew run at tt with the revised blocks, vcm at the sampling edges rose from 0.08 to 0.74 V, and the first cut's sign-off figures of 2026-12-20 were made the same way. The benches now include `benches/initial_state.sp`, written by `benches/initial_state.py`, which sets vcm, the decoupling capacitor's inner node, both top plates and every DAC unit's inner node to 0.8 V and the bottom plates to the input common mode. The same short run then held vcm between 0.81 and 0.85 V at the sampling edges.
+
+## ck fell 250 ps after done
+
+The first clock generator for the revised sequence ended a cycle through a latch, a three-input gate and the clock NAND, three stages that took 251 ps at tt and 373 ps at ss_hot from done to the falling ck (a clkgen testbench in a scratch folder, with seven comparator clock buffers as load). done now drives the final NOR of the clock driver itself, which gives 42 ps at tt and 56 ps at ss_hot, and the latches that keep ck low after done are off the critical path. The extra load on done costs about 25 ps of the ready tree's own delay (ready_delay, tt).
+
+## The second comparator clock waited 1.3 ns after c2 at ss_hot
+
+With the settling replica loaded by a whole group (8 Cu) and the cycle-2 start latch in the path, c2 to ck took 0.76 ns in the replica and 0.55 ns after it at ss_hot (ready_delay). The replica now drives three units, and c2late and idle reach the clock enable directly, in parallel with the latch that only holds cycle 2 on after idle falls. c2 to ck is now 0.95 ns at ss_hot (0.53 ns replica, 0.42 ns after it) and 0.60 ns at tt (ready_delay). The replica must still cover the bits' skew behind c2 that adc_skew applies.
+
+## The SR latch let the outputs sag while the comparator was metastable
+
+With the decision latch added and the first cut's comparator core unchanged, both outputs sagged to 0.61 V at tt and 0.36 V at ss_hot, and rdy reached 0.50 V, while the latch nodes hung at their metastable level with zero input (cmp_metastable). The first inverter after each latch node tripped above that level. Its NMOS now has the latch NMOS length (0.3 um), so its trip point follows the metastable level over the corners, and its pull-up is a two-device stack, the upper one clocked by ckb. rdy now stays below 0.3 mV at every corner (cmp_metastable). The simulator resolves the latch after 0.4 to 1.3 ns even with no mismatch, so the bench shows the outputs held for that long, not for the whole ck-high time.
+
+## The comparator spent 655 fJ a decision
+
+The comparator that first met the offset target (a 32u/0.25u pair, sigma 3.90 mV over 40 samples at tt) took 655 fJ a decision at tt (cmp_delay), 1.37 mW for the fourteen decisions of a conversion. Most of it went into the clock buffer and into precharging the wide pair's drains. A 16u/0.5u pair with a 3u tail, smaller resets and clock buffer takes 349 fJ (0.73 mW) and gives 3.46 mV (cmp_offset, 40 samples, tt), at the cost of about 100 ps of decision time at tt and 150 ps at ss (610 ps at tt and 963 ps at ss_hot at 1 mV, cmp_delay). vcm moved from 0.8 to 0.775 V, because the smaller pair raises alpha to 0.855 at the slow corners and the top plates would otherwise swing past 1.45 V. The decision time at the slow corners stays far over its 550 ps budget, because the latch regenerates in weak inversion at 1.08 V (a time constant of about 83 ps at ss_cold).
+
+## The input settles to only about 2 % in the track phase at tt
+
+In the short adc_skew run at tt the input pins were still 51 mV short of the source at the aperture after a full-scale step, and the legs turned on about 0.6 ns after trk. The adc_sine record at tt then reads the large swings near Nyquist 1 to 2 LSB toward the previous sample (quarter 0, code error 2). The track phase at tt is 2.63 ns (sample_delay) and the time constant measured on the pins is about 0.55 ns, larger than the first cut's 0.3 ns. The merged DAC drivers connect their reference rails to the plates through on devices during track, and their junctions add to the input load, which is the likely cause but was not separated by a run. The bootstrap's pass PMOS went from 8 to 16 um and its input NMOS from 8 to 12 um, which brought the legs on from 747 to 530 ps after trk at tt (boot_stress), but the quarter's code error stayed at 2 LSB, and the sampler's stress at ff_cold rose from 1.45 to 1.49 V. The row stays open.
+
+## The aperture replica does not follow the input time constant over the corners
+
+The aperture delay that would null the sampling error is nearly the same at every corner (about 470 to 500 ps), while the replica's delay moves with its gates: the top plates open 485 ps after the clock at tt, 683 ps at ss_hot, 748 ps at ss_cold and 355 ps at ff_cold (sample_delay). The aperture error is -19 ps at tt, where the rppd was set, and 186, 279 and -122 ps at the other corners. At ff_cold this is about 1.7 LSB near the zero crossings, which is the code error of 2 LSB that adc_sine shows there. A replica built from a scaled copy of the input network (a leg and a top switch on their boosted gates) is the next step.
+
+## Reference decoupling made the DAC settle later
+
+Seven DACs switching at once dip the bench's reference pins by about 80 mV behind their 5 ohm. A 4 pF capacitor across refp and refn and 2 pF from each to vss, added in refgen, moved the settling from 455 to 550 ps at tt and the cycle-2 settling from 316 to 377 ps (dac_settle), so the capacitors were taken out again. Why they slowed it was not found.
+
+## The block benches took their print step as their largest time step
+
+dac_settle ran with `tran 2p 14.35n` and sample_delay with `tran 5p 19.7n`, so ngspice never took a step larger than 2 or 5 ps, and one dac_settle run took 3.8 CPU-minutes. Both now give a 20 ps largest step, and dac_settle takes 1.4 CPU-minutes at tt. boot_stress keeps its 5 ps step, because it takes the largest voltages straight from the time points.
