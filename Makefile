@@ -5,9 +5,9 @@ COSIM := $(BUILD)/cosim
 COSIM_LIB := $(COSIM)/sar_ctrl.so
 RTL := rtl/sar_ctrl.sv
 
-.PHONY: all rtl gds power-top python-deps logic-test python-test signoff test sine crossings power clean
+.PHONY: all rtl gds python-deps logic-test python-test signoff test sine crossings clean
 
-all: rtl power-top gds
+all: rtl gds
 
 rtl: $(COSIM_LIB)
 
@@ -20,13 +20,6 @@ gds: $(SLICE_GDS)
 
 $(SLICE_GDS): layout/slice.py cells/slice.sp cells/dac_array.sp cells/comparator.sp
 	$(PYTHON_EXE) layout/slice.py --gds $@ --schematic $(BUILD)/work/layout/slice_schematic.sp
-
-# Copy the top with metered block supplies for adc_power
-POWER_TOP := $(BUILD)/power/ennsar3b_power.sp
-power-top: $(POWER_TOP)
-
-$(POWER_TOP): cells/ennsar3b.sp benches/power_top.py
-	python3 benches/power_top.py cells/ennsar3b.sp $@
 
 # Build the d_cosim library in a fresh folder, because vlnggen refuses to run
 # beside a stale inputs.h. vlnggen names its library only after a .v source,
@@ -51,7 +44,7 @@ python-test: python-deps
 	python3 -m pytest -q tests
 
 # Sign off every configuration in signoff/
-signoff: rtl gds power-top
+signoff: rtl gds
 	@for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    echo "signoff run $$config"; \
@@ -77,9 +70,5 @@ crossings: rtl
 	@test -f $(BUILD)/crossings/spec/table.md || (echo "the crossings made no table"; false)
 	@cat $(BUILD)/crossings/spec/table.md
 
-# Each block's share of the power at one corner
-power: rtl power-top
-	signoff sim signoff/ennsar3b.toml adc_power --corner $(CORNER)
-
 clean:
-	rm -rf $(COSIM) $(BUILD)/logic-test $(BUILD)/power
+	rm -rf $(COSIM) $(BUILD)/logic-test

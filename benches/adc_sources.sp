@@ -18,8 +18,14 @@ rinp srcp vinp 100
 rinn srcn vinn 100
 
 * Solver
-* KLU cuts the matrix time of some 1200 MOSFETs and 900 capacitor units. The operating point
+* KLU cuts the matrix time of some 1000 MOSFETs and 900 capacitor units. The operating point
 * of the bootstrap and booster nodes does not converge, so the runs start from uic, and every
 * node gets a 1 Tohm path to ground, without which the transient stops with a time step too
 * small in the first track phase.
 .options klu rshunt=1e12
+
+* Relative tolerance
+* 2e-3 in place of the default 1e-3 cuts a quarter's CPU time by a quarter (395 to 296 s at tt).
+* The codes of that quarter did not change, its margin moved by 10 ps, about one time step,
+* and its power by 0.2 %.
+.options reltol=2e-3

@@ -52,12 +52,12 @@ save xs.xcmp.xa xs.xcmp.xb
 set low = -0.04
 set high = 0.04
 let step = 0
-while step < 12
+while step < 10
   let middle = ($low + $high)/2
   set middlevalue = "$&middle"
   alterparam vd = $middlevalue
   reset
-  tran 5p 3.2n
+  tran 5p 3.2n 0 10p
   meas tran latcha find v(xs.xcmp.xa) at=3.1n
   meas tran latchb find v(xs.xcmp.xb) at=3.1n
   if latcha < latchb

@@ -28,15 +28,21 @@ def write_codes(folder, conversions, first_index):
             file.write(f"{first_index + index},{item.edge:.6e},{item.differential:.6f},{item.code},{int(item.valid)},{int(item.converted)}\n")
 
 
+def convert(name, count, first_index=0, plates=True):
+    """Read a run, write its codes and print them."""
+    vectors, vdd, folder = load(name)
+    items = record.conversions(vectors, vdd, FIRST_SAMPLE_EDGE, count, plates=plates)
+    write_codes(folder, items, first_index)
+    codes = [item.code for item in items]
+    print("codes:", " ".join(str(code) for code in codes))
+    return vectors, items, codes
+
+
 def sine(arguments):
-    vectors, vdd, folder = load("adc_sine")
     quarter = int(float(os.environ.get("SIGNOFF_QUARTER", arguments.quarter)))
 
     # Convert and judge the quarter's 16 samples
-    items = record.conversions(vectors, vdd, FIRST_SAMPLE_EDGE, 16)
-    write_codes(folder, items, 16 * quarter)
-    codes = [item.code for item in items]
-    print("codes:", " ".join(str(code) for code in codes))
+    vectors, items, codes = convert("adc_sine", 16, 16 * quarter)
     print(f"code_error_lsb = {metrics.code_error_lsb(codes, [item.differential for item in items])}")
     print(f"converted = {sum(item.converted for item in items)}")
     print(f"margin_ns = {metrics.margin_ns([i.end for i in items], [i.last_decision for i in items], [i.settled for i in items]):.4f}")
@@ -45,14 +51,10 @@ def sine(arguments):
 
 
 def ramp(arguments):
-    vectors, vdd, folder = load("adc_ramp")
     quarter = int(float(os.environ.get("SIGNOFF_QUARTER", arguments.quarter)))
 
     # Convert the 17 steps
-    items = record.conversions(vectors, vdd, FIRST_SAMPLE_EDGE, 17, plates=False)
-    write_codes(folder, items, 0)
-    codes = [item.code for item in items]
-    print("codes:", " ".join(str(code) for code in codes))
+    _, _, codes = convert("adc_ramp", 17, plates=False)
     expected = range(16 * quarter, 16 * quarter + 16)
     missing = metrics.missing_codes(codes, expected)
     print(f"missing: {' '.join(str(code) for code in missing) or 'none'}")
@@ -61,38 +63,23 @@ def ramp(arguments):
 
 
 def ripple(arguments):
-    vectors, vdd, folder = load("adc_ripple")
-
     # Five quiet conversions, then fifteen under ripple
-    items = record.conversions(vectors, vdd, FIRST_SAMPLE_EDGE, 20, plates=False)
-    write_codes(folder, items, 0)
-    codes = [item.code for item in items]
-    print("codes:", " ".join(str(code) for code in codes))
+    _, _, codes = convert("adc_ripple", 20, plates=False)
     print(f"code_shift_lsb = {metrics.code_shift_lsb(codes[:5], codes[5:])}")
 
 
 def skew(arguments):
-    vectors, vdd, folder = load("adc_skew")
-
     # Six mid-code inputs, c2 ahead of its bits
-    items = record.conversions(vectors, vdd, FIRST_SAMPLE_EDGE, 6)
-    write_codes(folder, items, 0)
-    codes = [item.code for item in items]
+    _, items, codes = convert("adc_skew", 6)
     differential = [item.differential for item in items]
-    print("codes:", " ".join(str(code) for code in codes))
     print(f"wrong_codes = {sum(error != 0 for error in metrics.code_errors(codes, differential))}")
     print(f"code_error_lsb = {metrics.code_error_lsb(codes, differential)}")
     print(f"converted = {sum(item.converted for item in items)}")
 
 
 def threshold(arguments):
-    vectors, vdd, folder = load("adc_threshold")
-
     # Two inputs on a coarse threshold, two on a fine one
-    items = record.conversions(vectors, vdd, FIRST_SAMPLE_EDGE, 4)
-    write_codes(folder, items, 0)
-    codes = [item.code for item in items]
-    print("codes:", " ".join(str(code) for code in codes))
+    _, items, codes = convert("adc_threshold", 4)
     print(f"code_error_lsb = {metrics.code_error_lsb(codes, [item.differential for item in items])}")
     print(f"timed_out = {sum(not item.converted for item in items)}")
 

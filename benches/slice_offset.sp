@@ -53,12 +53,12 @@ save outp outn
 set low = -0.04
 set high = 0.04
 let step = 0
-while step < 12
+while step < 10
   let middle = ($low + $high)/2
   set middlevalue = "$&middle"
   alterparam vd = $middlevalue
   reset
-  tran 5p 3.2n
+  tran 5p 3.2n 0 10p
   meas tran lowp find v(outp) at=3.1n
   meas tran lown find v(outn) at=3.1n
   if lown < lowp

@@ -150,9 +150,9 @@ measured times, reported the findings below.
    * - 17
      - The power budget had no path, and the speed-ups enlarge the loads it names.
      - serious
-     - Each block's share is measured on the whole converter before any speed-up is sized
-       (``adc_power``, ``make power``). The schematic budget is 2.7 mW.
-     - ``adc_power`` at tt; ``adc_sine`` power_mw at tt.
+     - Each block's energy per conversion is measured on its own bench, and the whole converter's
+       power on ``adc_sine``. The schematic budget is 2.7 mW.
+     - ``cmp_delay`` and ``sample_delay`` energies at tt; ``adc_sine`` power_mw at tt.
    * - 18
      - The CI CPU budget was already exceeded (231 against 200 CPU-minutes).
      - serious

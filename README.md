@@ -58,7 +58,7 @@ All tests, which are the measurement tests, the logic testbench and reset test, 
 make test
 ```
 
-`.ci/run` installs what the project uses, builds everything from source and runs `make test`. Three more targets run outside CI: `make power` gives each block's share of the power at one corner (`CORNER=tt` by default), `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, and `make gds` draws the slice alone.
+`.ci/run` installs what the project uses, builds everything from source and runs `make test`. Two more targets run outside CI: `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, and `make gds` draws the slice alone.
 
 ## Tools
 

@@ -97,3 +97,11 @@ Seven DACs switching at once dip the bench's reference pins by about 80 mV behin
 ## The block benches took their print step as their largest time step
 
 dac_settle ran with `tran 2p 14.35n` and sample_delay with `tran 5p 19.7n`, so ngspice never took a step larger than 2 or 5 ps, and one dac_settle run took 3.8 CPU-minutes. Both now give a 20 ps largest step, and dac_settle takes 1.4 CPU-minutes at tt. boot_stress keeps its 5 ps step, because it takes the largest voltages straight from the time points.
+
+## A power bench with each block on its own supply meter did not run
+
+A copy of the converter top with every block's vdd and reference pins on their own 0 V meter, written from `cells/ennsar3b.sp` by a small script, stopped with a time step too small 1.1 to 2.3 ns into the run at tt, while the same stimulus on the real top runs. The cause was not found, and the bench and its script were taken out. Each block's share now comes from its own bench instead (cmp_delay and sample_delay print their energy per conversion), and about 0.8 mW of the 3.5 mW that adc_sine measures at tt is not separated by any bench yet.
+
+## CI took 220 CPU-minutes on the converter benches alone
+
+The first `.ci/run` of the revised design on a clean clone took 220 CPU-minutes and 31.9 minutes of wall time on eight cores, with about 186 of them in the 24 converter runs (8 to 10 minutes each), and it stopped before the slice's own configuration because the planted offset fault no longer applied to the redesigned comparator. The converter benches now run with a relative tolerance of 2e-3, which took one quarter at tt from 395 to 296 CPU-seconds with the same codes. The offset benches gave every transient a 10 ps largest step in place of their 5 ps print step and search the flip point in 10 steps of 12 (80 mV wide, so the last step is 0.08 mV), which takes a sample from 15 to 4.7 CPU-seconds and moved eight samples by at most 0.07 mV. The fault patch was drawn again for the new pair.
