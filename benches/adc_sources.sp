@@ -26,6 +26,6 @@ rinn srcn vinn 100
 
 * Relative tolerance
 * 2e-3 in place of the default 1e-3 cuts a quarter's CPU time by a quarter (395 to 296 s at tt).
-* The codes of that quarter did not change, its margin moved by 10 ps, about one time step,
-* and its power by 0.2 %.
+* Over the whole sign-off run no row's figure changed by more than its own step (a code, a time
+* step of the margin), though single codes that sit within a step of a threshold can move.
 .options reltol=2e-3

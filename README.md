@@ -21,26 +21,44 @@ Every comparator has its own differential capacitor DAC, which samples the input
 
 ## Results
 
-Every figure below is from a transistor-level simulation of the schematic with estimated wire loads. None is from an extracted layout yet, because the slice is not drawn. The rows are the specification's. A row marked open is listed in `signoff/pending` with its reason.
+The rows are the specification's, and every figure is the worst of the bench's runs at that corner. The converter and block figures come from a transistor-level simulation of the schematic with estimated wire loads. The drawn slice has its own configuration, `signoff/slice.toml`, which checks its DRC, LVS, decision time and offset on the extracted netlist. The converter benches do not use the extracted slice yet. A row marked open is listed in `signoff/pending` with its reason.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | state |
 |---|---|---|---|---|---|---|
 | function_typical_missing (adc_ramp) | 0 missing codes | 0 | | | | met |
 | function_typical_monotonic (adc_ramp) | 0 reversals | 0 | | | | met |
-| code_error (adc_sine) | at most 1 LSB | 1 | 8 | 9 | 2 | open |
+| code_error (adc_sine) | at most 1 LSB | 2 | 12 | 14 | 2 | open |
 | function_corners (adc_sine) | 16 a quarter | 16 | 0 | 0 | 16 | open |
-| timing_margin (adc_sine) | at least 0.6 ns | 0.34 | 0 | 0 | 1.23 | open |
-| power (adc_sine) | at most 3 mW | 3.40 | | | | open |
-| offset_sigma (cmp_offset, 40 samples) | at most 5 mV | 4.77 | | | | met |
+| timing_margin (adc_sine, schematic) | at least 0.6 ns | 0.39 | 0 | 0 | 1.43 | open |
+| power (adc_sine) | at most 3 mW | 3.51 | | | | open |
+| offset_sigma (cmp_offset, 40 samples) | at most 5 mV | 3.47 | | | | met |
 | supply_ripple (adc_ripple) | at most 1 LSB | 0 | 0 | 0 | 0 | met, see below |
+| offset of the extracted slice (slice_offset, 40 samples) | at most 5 mV | 3.64 | | | | met |
 | model_sndr, model_agreement | 34 dB, 1.5 dB | | | | | not built |
 | logic_bench, logic flow rows | | | | | | not built |
 
-Each figure is the worst of the bench's runs at that corner, from `signoff run signoff/ennsar3b.toml` of 2026-12-20, which took 25.8 minutes of wall time and 199 CPU-minutes on eight cores. At ss_hot and ss_cold the first cut does not fit the second cycle into the conversion window, so the fine word is forced in every conversion. The ripple bench there converts its mid-code input to 39 instead of 32 every time, and its shift of 0 LSB only shows that the wrong code does not move.
+The figures are from `.ci/run` of 2026-12-21 on a clean clone of this revision (`signoff run signoff/ennsar3b.toml` and `signoff run signoff/slice.toml`). The first cycle fits the window at every corner, but at ss_hot and ss_cold the comparators (963 ps to decide 1 mV at ss_hot) and the DAC settling leave the second cycle no time before the track edge, so the fine word is forced in every conversion. The ripple bench there converts its mid-code input to a wrong code every time, and its shift of 0 LSB only shows that the wrong code does not move. At tt the input settles to only about 2 % in the track phase, so the near-Nyquist swings read up to 2 LSB toward the previous sample, and at ff_cold the aperture replica leads the input by about 120 ps.
 
-The SNDR of the 64-sample sine record at tt, taken from the four adc_sine quarters of 2026-12-20 by `benches/sine_record.py`, the last step of `make sine`, is 35.9 dB on transistors. The block benches' own rows (sampling delay, sampler stress, DAC settling, comparator delay, ready and clock delays) and their figures are listed in `signoff/pending`, where every row that is not met stands with its reason.
+The SNDR of the 64-sample sine record, taken from the four adc_sine quarters of the same run by `benches/sine_record.py`, the last step of `make sine`, is 35.2 dB at tt, 17.3 dB at ss_hot, 16.4 dB at ss_cold and 36.4 dB at ff_cold. The block benches' own rows and their figures are in `signoff/pending` where they are not met, and the crossings of the specification's ranges are in `doc/crossings.md`.
 
 ![Codes of the 64-sample sine record against the input at the sampling edge, tt](doc/plots/sine_codes_tt.png)
+
+### Power by block
+
+| block | energy per conversion at tt | power at 150 MS/s | bench |
+|---|---|---|---|
+| seven comparators, two decisions each | 4.88 pJ | 0.73 mW | cmp_delay |
+| sampclk | 4.69 pJ | 0.70 mW | sample_delay |
+| seven DAC drivers | 4.18 pJ | 0.63 mW | sample_delay |
+| references, with the vcm divider | 2.33 pJ | 0.35 mW | sample_delay |
+| two bootstraps | 1.96 pJ | 0.29 mW | sample_delay |
+| ready detector, clkgen and the rest | about 5.3 pJ | about 0.8 mW | the difference to adc_sine |
+
+### The drawn slice
+
+![Layout of the comparator slice](doc/plots/slice_layout.png)
+
+The slice (85.8 x 70.9 um) holds the comparator in three mirrored rows and the 2 x 64 DAC units in a common-centroid array with a ring of dummies, drawn by `layout/slice.py` on KLayout's module with the kit's PCells. Its DRC shows no violation and its LVS matches. On the extracted netlist each top plate carries about 58 fF of wiring, 20 fF of it to the other top plate, and the comparator decides 1 mV in 653 ps at tt, about 18 % slower than its schematic (555 ps).
 
 ## Running it
 
@@ -101,4 +119,19 @@ make test
 
 ## Simulation time
 
-One adc_sine quarter (17 conversions, 128 ns, about 1700 MOSFETs and 900 capacitor units) took 7.9 minutes on one core at tt, with eight such runs side by side on eight cores (`signoff sim signoff/ennsar3b.toml adc_sine --corner tt` with adc_ramp beside it, 2026-12-20). The whole sign-off run took 25.8 minutes of wall time on eight cores. `.ci/run` on a clean clone with an empty HOME, which installs the packages, builds the logic, runs `make test` and prints `signoff/pending`, took 30.5 minutes of wall time and 231 CPU-minutes on eight cores (2026-12-20), and ended in SIGNOFF OPEN with exit status 0.
+`.ci/run` on a clean clone with an empty HOME, which installs the packages, builds the logic and the layout, runs `make test` and prints `signoff/pending`, took 26.5 minutes of wall time and 199 CPU-minutes on eight cores (2026-12-21), and ended in SIGNOFF OPEN for both configurations with exit status 0. The converter has about 1000 MOSFETs and 900 capacitor units. The CPU time of each bench class in that run, one thread a run:
+
+| bench | runs | CPU-minutes a run | CPU-minutes |
+|---|---|---|---|
+| adc_sine (one quarter) | 16 | 5.6 | 90 |
+| adc_ripple | 4 | 6.9 | 28 |
+| adc_ramp (one quarter) | 4 | 6.5 | 26 |
+| boot_stress | 3 | 2.6 | 8 |
+| sample_delay | 4 | 1.9 | 8 |
+| dac_settle | 4 | 1.6 | 6 |
+| cmp_offset, and again under the planted fault | 80 | 0.13 | 10 |
+| adc_skew, adc_threshold, vcm_steady | 6 | 1.6 to 2.2 | 11 |
+| ready_delay, cmp_delay, cmp_metastable | 12 | 0.06 to 0.9 | 5 |
+| the slice: DRC, LVS, extraction, slice_decision, slice_offset and the layout fault | | | 2.5 |
+
+These are the wall times of each single-threaded run with eight side by side, so they include some sharing of the cores. A machine with two cores needs about 100 minutes for the whole run.
