@@ -19,8 +19,8 @@ xq1n2 ck1done d1 vss vss sg13_lv_nmos w=1u l=0.13u
 
 * Settling replica for cycle 2
 * One eighth of a group driver, two devices in series as in the clocked inverter, into three
-* units. With the delay of the gates behind it, ck rises about five time constants of a
-* bottom plate after c2, which covers the settling of a full group step to LSB/8.
+* units, so that its delay follows the drivers' corner. With the gates behind it, c2 to ck
+* must cover the cycle-2 settling plus the bits' lag behind c2, up to tseq less 20 ps.
 xrbp rbitb c2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xrbn rbitb c2 vss vss sg13_lv_nmos w=0.3u l=0.13u
 xrp1 rx rbitb vdd vdd sg13_lv_pmos w=1.25u l=0.13u
