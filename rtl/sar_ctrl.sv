@@ -74,12 +74,6 @@ module sar_ctrl (
       coarse         <= coarse_data;
     end
 
-  // Launch cycle 2 from the coarse register
-  // en1, c2 and the cycle-2 bits all follow the register output, so the comparator clock
-  // cannot end cycle 1 before the word is captured, and the bits never trail c2 by more
-  // than the output skew.
-  logic en1, c2;
-
   // Arm cycle 2 once every comparator has reset after the coarse capture
   // A coarse comparator that decides late, after tmo1, raises done once more before
   // cycle 2 starts, and that done must not latch the fine word.
@@ -103,6 +97,12 @@ module sar_ctrl (
       fine_latched <= 1'b1;
       fine         <= dec;
     end
+
+  // Launch cycle 2 from the coarse register
+  // en1, c2 and the cycle-2 bits all follow the register output, so the comparator clock
+  // cannot end cycle 1 before the word is captured, and the bits never trail c2 by more
+  // than the output skew.
+  logic en1, c2;
 
   assign en1 = live & ~coarse_latched;
   assign c2  = coarse_latched & ~fine_latched & ~clear;
