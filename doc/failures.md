@@ -105,3 +105,11 @@ A copy of the converter top with every block's vdd and reference pins on their o
 ## CI took 220 CPU-minutes on the converter benches alone
 
 The first `.ci/run` of the revised design on a clean clone took 220 CPU-minutes and 31.9 minutes of wall time on eight cores, with about 186 of them in the 24 converter runs (8 to 10 minutes each), and it stopped before the slice's own configuration because the planted offset fault no longer applied to the redesigned comparator. The converter benches now run with a relative tolerance of 2e-3, which took one quarter at tt from 395 to 296 CPU-seconds. Against the run at 1e-3, 25 of the 28 converter runs gave the same codes, one sample each of an adc_sine quarter at tt and at ff_cold moved by one code with its input within 0.2 LSB of a threshold, three forced conversions at ss_cold changed, no row's figure changed, and the smallest margin at tt moved from 0.435 to 0.393 ns. The offset benches gave every transient a 10 ps largest step in place of their 5 ps print step and search the flip point in 10 steps of 12 (80 mV wide, so the last step is 0.08 mV), which takes a sample from 15 to 4.7 CPU-seconds and moved eight samples by at most 0.07 mV. The fault patch was drawn again for the new pair. The next `.ci/run` took 199 CPU-minutes and 26.5 minutes of wall time, and passed.
+
+## The first drawn comparator was 65 % slower than its schematic
+
+The first layout script placed the comparator's devices in rows and ran every net on its own straight track through one shared channel. Extracted, the latch nodes carried 26 fF each, the pair drains 16 fF and the clock nets 30 to 33 fF, and the slice decided 1 mV in 768 ps at tt against 465 ps on the schematic (slice_decision, with the comparator of that time). The comparator is now drawn in three mirrored rows, each device next to the ones it connects to, with the short nets routed over the devices. The latch nodes then carry about 7 fF, the pair drains 6 fF and cki 13 fF, and the slice of the final comparator decides in 653 ps at tt against 555 ps on its schematic (signoff run signoff/slice.toml in the CI run of 2026-12-21).
+
+## The layout script stopped on the resized comparator
+
+After the comparator was resized for energy, `make gds` stopped with "no track fits vdd in comparator row 2", because the new 0.5 um PMOS of the decision latch left room for one track only, and outp and outn would not route. Short PMOS now reach the higher tracks through a Metal1 extension, two latch devices swapped places, and the other nets keep one track clear of the latch crossings, which had put 10.7 mV of offset on an intermediate layout. The latch NMOS are still drawn as one 4 um finger where the netlist asks for two, because the script could not route dec or ck with two; LVS matches, since the width is the same, but the latch nodes carry a larger drain junction than intended.
