@@ -134,4 +134,4 @@ make test
 | ready_delay, cmp_delay, cmp_metastable | 12 | 0.06 to 0.9 | 5 |
 | the slice: DRC, LVS, extraction, slice_decision, slice_offset and the layout fault | | | 2.5 |
 
-These are the wall times of each single-threaded run with eight side by side, so they include some sharing of the cores. A machine with two cores needs about 100 minutes for the whole run. The same check on the final revision, with a `make sine` running beside it, took 27.4 minutes of wall time and 185 CPU-minutes and passed.
+These are the wall times of each single-threaded run with eight side by side, so they include some sharing of the cores. A machine with two cores needs about 100 minutes for the whole run. Two more runs of the same check on later revisions, with the same benches, took 185 CPU-minutes (27.4 minutes, with a `make sine` running beside it) and 205 CPU-minutes (27.8 minutes, revision 4711727, the last one), and both passed. The CPU time of the same work thus varies by about 10 % from run to run, and the last run is 5 CPU-minutes over the 200 that CI may take, so the converter benches still need a cut.

@@ -104,7 +104,7 @@ A copy of the converter top with every block's vdd and reference pins on their o
 
 ## CI took 220 CPU-minutes on the converter benches alone
 
-The first `.ci/run` of the revised design on a clean clone took 220 CPU-minutes and 31.9 minutes of wall time on eight cores, with about 186 of them in the 24 converter runs (8 to 10 minutes each), and it stopped before the slice's own configuration because the planted offset fault no longer applied to the redesigned comparator. The converter benches now run with a relative tolerance of 2e-3, which took one quarter at tt from 395 to 296 CPU-seconds. Against the run at 1e-3, 25 of the 28 converter runs gave the same codes, one sample each of an adc_sine quarter at tt and at ff_cold moved by one code with its input within 0.2 LSB of a threshold, three forced conversions at ss_cold changed, no row's figure changed, and the smallest margin at tt moved from 0.435 to 0.393 ns. The offset benches gave every transient a 10 ps largest step in place of their 5 ps print step and search the flip point in 10 steps of 12 (80 mV wide, so the last step is 0.08 mV), which takes a sample from 15 to 4.7 CPU-seconds and moved eight samples by at most 0.07 mV. The fault patch was drawn again for the new pair. The next `.ci/run` took 199 CPU-minutes and 26.5 minutes of wall time, and passed.
+The first `.ci/run` of the revised design on a clean clone took 220 CPU-minutes and 31.9 minutes of wall time on eight cores, with about 186 of them in the 24 converter runs (8 to 10 minutes each), and it stopped before the slice's own configuration because the planted offset fault no longer applied to the redesigned comparator. The converter benches now run with a relative tolerance of 2e-3, which took one quarter at tt from 395 to 296 CPU-seconds. Against the run at 1e-3, 25 of the 28 converter runs gave the same codes, one sample each of an adc_sine quarter at tt and at ff_cold moved by one code with its input within 0.2 LSB of a threshold, three forced conversions at ss_cold changed, no row's figure changed, and the smallest margin at tt moved from 0.435 to 0.393 ns. The offset benches gave every transient a 10 ps largest step in place of their 5 ps print step and search the flip point in 10 steps of 12 (80 mV wide, so the last step is 0.08 mV), which takes a sample from 15 to 4.7 CPU-seconds and moved eight samples by at most 0.07 mV. The fault patch was drawn again for the new pair. The next `.ci/run` took 199 CPU-minutes and 26.5 minutes of wall time, and passed. Two later runs of the same benches took 185 and 205 CPU-minutes, so the saving is not enough: the budget of 200 CPU-minutes is still missed in some runs, and the converter benches need a further cut (for example one reset period less at the start of each run, about 5 %).
 
 ## The first drawn comparator was 65 % slower than its schematic
 
