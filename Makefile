@@ -5,9 +5,9 @@ COSIM := $(BUILD)/cosim
 COSIM_LIB := $(COSIM)/sar_ctrl.so
 RTL := rtl/sar_ctrl.sv
 
-.PHONY: all rtl gds python-deps logic-test python-test signoff test sine crossings clean
+.PHONY: all rtl gds state python-deps logic-test python-test signoff test sine crossings clean
 
-all: rtl gds
+all: rtl gds state
 
 rtl: $(COSIM_LIB)
 
@@ -20,6 +20,19 @@ gds: $(SLICE_GDS)
 
 $(SLICE_GDS): layout/slice.py cells/slice.sp cells/dac_array.sp cells/comparator.sp
 	$(PYTHON_EXE) layout/slice.py --gds $@ --schematic $(BUILD)/work/layout/slice_schematic.sp
+
+# Write the converter benches' initial state
+# The benches simulate the drawn slice as extracted, whose DAC units are numbered by the
+# extraction, so their initial conditions are written from that netlist.
+EXTRACTED_SLICE := $(BUILD)/extracted/slice.spice
+STATE := $(BUILD)/state/initial_state.sp
+state: $(STATE)
+
+$(EXTRACTED_SLICE): $(SLICE_GDS)
+	signoff extract signoff/slice.toml slice
+
+$(STATE): benches/initial_state.py $(EXTRACTED_SLICE)
+	python3 benches/initial_state.py --slice $(EXTRACTED_SLICE) --out $(BUILD)/state
 
 # Build the d_cosim library in a fresh folder, because vlnggen refuses to run
 # beside a stale inputs.h. vlnggen names its library only after a .v source,
@@ -44,7 +57,7 @@ python-test: python-deps
 	python3 -m pytest -q tests
 
 # Sign off every configuration in signoff/
-signoff: rtl gds
+signoff: rtl gds state
 	@for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    echo "signoff run $$config"; \
@@ -57,7 +70,7 @@ test: python-test logic-test signoff
 # signoff sim exits non-zero when a figure misses its row, and the record is still wanted
 # then, so its status is ignored here. sine_record.py fails when a quarter did not run.
 CORNER ?= tt
-sine: rtl python-deps
+sine: rtl gds state python-deps
 	-signoff sim signoff/ennsar3b.toml adc_sine --corner $(CORNER)
 	python3 benches/sine_record.py $(BUILD)/signoff/ennsar3b.sim.adc_sine/spec/adc_sine --corner $(CORNER) --plot $(BUILD)/sine_codes.png
 
@@ -65,7 +78,7 @@ sine: rtl python-deps
 # Outside CI; the figures go to $(BUILD)/crossings/spec/table.md and doc/crossings.md.
 CROSSING_CORNERS := ss_cold_bcs,ff_hot_low_wcs,tt_wcs,tt_bcs
 CROSSING_BENCHES := sample_delay boot_stress dac_settle cmp_delay cmp_metastable ready_delay vcm_steady
-crossings: rtl
+crossings: rtl gds state
 	-signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j 4 --out $(BUILD)/crossings
 	@test -f $(BUILD)/crossings/spec/table.md || (echo "the crossings made no table"; false)
 	@cat $(BUILD)/crossings/spec/table.md

@@ -9,7 +9,7 @@
 * vcm under conversion stays at the divider's own level (vcm_steady), so vcm, the top plates
 * and every DAC unit start there, with the bottom plates at the input common mode. Plates
 * left at zero would pull the slow divider down by charge sharing for the whole run.
-.include initial_state.sp
+.include $ROOT/build/state/initial_state.sp
 
 * Converter
 * c2_lead brings c2 forward against the cycle-2 bits; a bench may set it after this file.

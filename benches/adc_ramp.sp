@@ -6,10 +6,10 @@
 vdd vdd 0 {vdd}
 
 * Staircase
-* Step j holds code max(16 quarter - 1 + j, 0) at its middle for edge 3 + j. Each step
+* Step j holds code max(16 quarter - 1 + j, 0) at its middle for edge 2 + j. Each step
 * moves 0.3 ns after a falling edge, in track, with a 100 ps edge. The step source holds
 * half the differential input.
-.param quarter=0 lsb=0.025 tstep={tfirst + 3.5*period + 0.3n}
+.param quarter=0 lsb=0.025 tstep={tfirst + 2.5*period + 0.3n}
 .param first_code={16*quarter - 1}
 .param v0={(max(first_code + 0, 0) - 31.5)*lsb/2} v1={(max(first_code + 1, 0) - 31.5)*lsb/2} v2={(max(first_code + 2, 0) - 31.5)*lsb/2} v3={(max(first_code + 3, 0) - 31.5)*lsb/2}
 .param v4={(max(first_code + 4, 0) - 31.5)*lsb/2} v5={(max(first_code + 5, 0) - 31.5)*lsb/2} v6={(max(first_code + 6, 0) - 31.5)*lsb/2} v7={(max(first_code + 7, 0) - 31.5)*lsb/2}
@@ -37,7 +37,7 @@ esrcp srcp cm step 0 1
 esrcn srcn cm step 0 -1
 vcm_in cm 0 0.6
 
-.tran 10p {tfirst + 20*period + 1.5n} 0 100p uic
+.tran 10p {tfirst + 19*period + 1.5n} 0 100p uic
 
 .control
 set num_threads=1

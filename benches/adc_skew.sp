@@ -14,7 +14,7 @@ vdd vdd 0 {vdd}
 * The largest cycle-2 steps come with an all-zero coarse word in DAC 7 (code 7) and an
 * all-one word in DAC 1 (code 56); codes 0, 63, 31 and 32 follow. Each step moves 0.3 ns
 * after a falling edge, in track, and the step source holds half the differential input.
-.param lsb=0.025 tstep={tfirst + 3.5*period + 0.3n}
+.param lsb=0.025 tstep={tfirst + 2.5*period + 0.3n}
 vstep step 0 pwl(0 -0.306250
 + {tstep+0*period} -0.306250 {tstep+0*period+100p} 0.306250
 + {tstep+1*period} 0.306250 {tstep+1*period+100p} -0.393750
@@ -25,7 +25,7 @@ esrcp srcp cm step 0 1
 esrcn srcn cm step 0 -1
 vcm_in cm 0 0.6
 
-.tran 10p {tfirst + 9*period + 1.5n} 0 100p uic
+.tran 10p {tfirst + 8*period + 1.5n} 0 100p uic
 
 .control
 set num_threads=1

@@ -1,9 +1,13 @@
 * Converter testbench sources
 
 * Clock and reset
-.param fclk=150e6 period={1/fclk} tfirst=1n
-vclock clock_source 0 pulse(0 {vdd} {tfirst-50p} 100p 100p {period/2-100p} {period})
+* The clock starts high and falls at once, so that the logic, which leaves reset at its second
+* track edge, converts from the second rising edge on. That conversion only settles the circuit,
+* and the third rising edge takes the first sample.
+.param fclk=150e6 period={1/fclk} tfirst={period/2 + 0.2n}
+vclock clock_source 0 pulse({vdd} 0 {tfirst-period/2-50p} 100p 100p {period/2-100p} {period})
 rclock clock_source clk 50
+.ic v(clk)={vdd}
 vreset reset_source 0 pwl(0 0 0.4n 0 0.5n {vdd})
 rreset reset_source rst_n 1k
 

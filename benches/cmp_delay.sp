@@ -46,12 +46,13 @@ cwdec dec 0 5f   ; wire to the logic
 
 .tran 2p 12.5n
 
-* Half supply for the measures
+* Half supply and the precharged level for the measures
 .csparam vhalf={vdd/2}
+.csparam vprecharged={0.95*vdd}
 
 .control
 set num_threads=1
-save ck outp outn topp topn dec vicmp#branch
+save ck outp outn topp topn dec vicmp#branch xcmp.xa xcmp.xb
 echo "running comparator delay bench"
 run
 
@@ -63,6 +64,15 @@ meas tran treset_pos trig v(ck) val=$&vhalf fall=1 targ v(outn) val=$&vhalf rise
 meas tran treset_neg trig v(ck) val=$&vhalf fall=2 targ v(outp) val=$&vhalf rise=1
 meas tran loser_pos min v(outp) from=1.6n to=3n
 meas tran loser_neg min v(outn) from=5.6n to=7n
+
+* Latch regeneration and precharge
+* The time constant comes from the split of the latch nodes growing from 20 to 200 mV in the
+* 1 mV decision. The precharge ends when the node that fell is back within 5 % of vdd, which
+* the outputs should not report much earlier.
+let split = v(xcmp.xb) - v(xcmp.xa)
+meas tran tsplit20 when split=0.02 rise=1
+meas tran tsplit200 when split=0.2 rise=1
+meas tran tprecharge trig v(ck) val=$&vhalf fall=1 targ v(xcmp.xa) val=$&vprecharged rise=1
 
 * Held decision
 * dec must follow each decision and keep it through the reset until the next one.
@@ -112,5 +122,9 @@ echo "dec_hold_errors = $&errors"
 echo "energy_1mv_fj = $&energy_1mv_fj"
 echo "energy_800mv_fj = $&energy_800mv_fj"
 echo "alpha = $&alpha"
+let latch_tau_ps = 1e12*(tsplit200 - tsplit20)/2.302585
+let precharge_ps = 1e12*tprecharge
+echo "latch_tau_ps = $&latch_tau_ps"
+echo "precharge_ps = $&precharge_ps"
 .endc
 .end

@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
 
 from ennsar3b import metrics, raw, record  # noqa: E402
 
-FIRST_SAMPLE_EDGE = 3
+FIRST_SAMPLE_EDGE = 2
 SOURCES = [("vdd", "vdd"), ("vrefp", "refp_source"), ("vrefn", "refn_source")]
 
 

@@ -61,20 +61,20 @@ ctmo1 tmo1 0 5f
 * Start the floating top plates and their units at vcm
 * In hold at time zero the top plates have no DC path, and from the operating point's
 * level they pull vcm 0.3 V down at the first track, which takes the divider 20 ns to undo.
-.include initial_state_slices.sp
+.include $ROOT/build/state/initial_state_slices.sp
 
 .csparam vhalf={vdd/2}
 .csparam vsupply={vdd}
 
 .control
 set num_threads=1
-save clk trk phi_top phi_trk en_drv held tmo1 d vinp vinn gp gn bp4_0 bn4_0 xslice4.topp xslice4.topn
+save clk trk phi_top phi_trk en_drv held tmo1 d vinp vinn gp gn bp4_0 bn4_0 xdac.xslice4.topp xdac.xslice4.topn
 save vdd#branch vddsc#branch vddbt#branch vdddrv#branch vrefp#branch vrefn#branch
 echo "running sample_delay"
 tran 5p 19.7n 0 20p
 
 * Calibrate the top-plate gain 1.9 ns after each edge and find when the ramp was sampled
-let top = v(xslice4.topp) - v(xslice4.topn)
+let top = v(xdac.xslice4.topp) - v(xdac.xslice4.topn)
 meas tran top1 find top at=6.2833n
 meas tran top2 find top at=12.95n
 meas tran top3 find top at=19.6167n

@@ -37,7 +37,9 @@ rplaten platen bn 100
 vck ck_src 0 pulse(0 {vdd} 2.3n 100p 100p 0.7n {period/2})
 rck ck_src ck 100
 
-* Seven slices on the same plates
+* Seven slices on the same plates, one level down as in the converter
+.subckt shared_slices bp bn outp1 outn1 dec1 outp2 outn2 dec2 outp3 outn3 dec3 outp4 outn4 dec4
++ outp5 outn5 dec5 outp6 outn6 dec6 outp7 outn7 dec7 phi_top vcm ck vdd
 xslice1 bp bp bp bp bp bp bp bp bp bp bp bp bp bp bp bn bn bn bn bn bn bn bn bn bn bn bn bn bn bn phi_top vcm ck outp1 outn1 dec1 vdd 0 slice
 xslice2 bp bp bp bp bp bp bp bp bp bp bp bp bp bp bp bn bn bn bn bn bn bn bn bn bn bn bn bn bn bn phi_top vcm ck outp2 outn2 dec2 vdd 0 slice
 xslice3 bp bp bp bp bp bp bp bp bp bp bp bp bp bp bp bn bn bn bn bn bn bn bn bn bn bn bn bn bn bn phi_top vcm ck outp3 outn3 dec3 vdd 0 slice
@@ -45,9 +47,12 @@ xslice4 bp bp bp bp bp bp bp bp bp bp bp bp bp bp bp bn bn bn bn bn bn bn bn bn 
 xslice5 bp bp bp bp bp bp bp bp bp bp bp bp bp bp bp bn bn bn bn bn bn bn bn bn bn bn bn bn bn bn phi_top vcm ck outp5 outn5 dec5 vdd 0 slice
 xslice6 bp bp bp bp bp bp bp bp bp bp bp bp bp bp bp bn bn bn bn bn bn bn bn bn bn bn bn bn bn bn phi_top vcm ck outp6 outn6 dec6 vdd 0 slice
 xslice7 bp bp bp bp bp bp bp bp bp bp bp bp bp bp bp bn bn bn bn bn bn bn bn bn bn bn bn bn bn bn phi_top vcm ck outp7 outn7 dec7 vdd 0 slice
+.ends
+xdac bp bn outp1 outn1 dec1 outp2 outn2 dec2 outp3 outn3 dec3 outp4 outn4 dec4 outp5 outn5 dec5
++ outp6 outn6 dec6 outp7 outn7 dec7 phi_top vcm ck vdd shared_slices
 
 * Start from the steady track state
-.include initial_state_slices.sp
+.include $ROOT/build/state/initial_state_slices.sp
 .ic v(vcm_idle)=0.775 v(xrefgen_idle.xcdecap.1)=0.775 v(bp)=0.6 v(bn)=0.6
 
 * Give the dynamic nodes of the boosters a DC path, or the operating point fails.

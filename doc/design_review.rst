@@ -200,9 +200,9 @@ then run on the shortest bench that could show it.
      - With the input on a comparator's threshold, both StrongARM outputs fall together, an
        ordinary NAND reports the comparator as ready, and the code reads 8k + 7 instead of 8k.
      - serious
-     - The first inverter after each latch node has the latch NMOS length and a stacked PMOS, so
-       its trip point stays below the metastable level at every corner and both outputs stay
-       high. The ready NAND loads outp and outn equally.
+     - The first inverter after each latch node is small and has a long NMOS (1u/0.3u), so its
+       trip point stays below the metastable level of the latch at every corner and both
+       outputs stay high. The ready NAND loads outp and outn equally.
      - comparator_metastable (``cmp_metastable``, zero input, every corner).
    * - 23
      - If the top-switch booster drew its charge from vcm, vcm would settle about 0.2 V low, and

@@ -353,14 +353,16 @@ def draw_array(kit, drawing, units):
 # A device drawn on both sides is halved.
 ROWS = [
     {"kind": "nmos", "gate": "above", "devices": ["xinn", "xinp", "xtail", "xswn"]},
-    {"kind": "nmos", "gate": "above", "devices": ["xlan", "xbaan", "xbabn", "xckbn", "xckan", "xsetm", "xsetn"]},
-    {"kind": "pmos", "gate": "below", "devices": ["xlap", "xrap", "xrdp", "xckbp", "xbaap", "xbabp", "xbaaq", "xckap",
-                                                   "xsetp", "xsetq"]},
+    {"kind": "nmos", "gate": "above", "devices": ["xlan", "xbaan", "xbaar", "xbabn", "xckbn", "xckan", "xtailb",
+                                                   "xsetm", "xsetn"]},
+    {"kind": "pmos", "gate": "below", "devices": ["xlap", "xrap", "xrdp", "xbaap", "xbabp", "xckap", "xckbp", "xsetp",
+                                                   "xsetq"]},
 ]
 PARTNERS = {
-    "xinn": "xinn", "xinp": "xinp", "xtail": "xtail", "xswn": "xswp", "xckbn": "xckbn", "xckan": "xckan",
+    "xinn": "xinn", "xinp": "xinp", "xtail": "xtail", "xtailb": "xtailb", "xswn": "xswp", "xckbn": "xckbn",
+    "xckan": "xckan",
     "xckbp": "xckbp", "xckap": "xckap", "xlan": "xlbn", "xbaan": "xbban", "xbabn": "xbbbn", "xlap": "xlbp",
-    "xrap": "xrbp", "xrdp": "xrdn", "xbaaq": "xbbaq", "xbaap": "xbbap", "xbabp": "xbbbp",
+    "xrap": "xrbp", "xrdp": "xrdn", "xbaar": "xbbar", "xbaap": "xbbap", "xbabp": "xbbbp",
     "xsetn": "xresetn", "xsetm": "xresetm", "xsetp": "xresetp", "xsetq": "xresetq",
 }
 ROW_HEIGHT = {"nmos": 4.0, "pmos": 2.0}

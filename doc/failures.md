@@ -76,7 +76,7 @@ With the settling replica loaded by a whole group (8 Cu) and the cycle-2 start l
 
 ## The SR latch let the outputs sag while the comparator was metastable
 
-With the decision latch added and the first cut's comparator core unchanged, both outputs sagged to 0.61 V at tt and 0.36 V at ss_hot, and rdy reached 0.50 V, while the latch nodes hung at their metastable level with zero input (cmp_metastable). The first inverter after each latch node tripped above that level. Its NMOS now has the latch NMOS length (0.3 um), so its trip point follows the metastable level over the corners, and its pull-up is a two-device stack, the upper one clocked by ckb. rdy now stays below 0.3 mV at every corner (cmp_metastable). The simulator resolves the latch after 0.4 to 1.3 ns even with no mismatch, so the bench shows the outputs held for that long, not for the whole ck-high time.
+With the decision latch added and the first cut's comparator core unchanged, both outputs sagged to 0.61 V at tt and 0.36 V at ss_hot, and rdy reached 0.50 V, while the latch nodes hung at their metastable level with zero input (cmp_metastable). The first inverter after each latch node tripped above that level. Its NMOS now has the latch NMOS length (0.3 um), so its trip point follows the metastable level over the corners, and its pull-up is a two-device stack, the upper one clocked by ckb. rdy now stays below 0.3 mV at every corner (cmp_metastable). The faster comparator of the next revision keeps the long first-stage NMOS but drops the clocked stack, whose output held its level only once the latch node was near 1 V and so cost 80 to 120 ps of reset at ss_hot; the plain inverter holds its output at 0.24 V at most at the metastable level (cmp_metastable). The simulator resolves the latch after 0.4 to 1.3 ns even with no mismatch, so the bench shows the outputs held for that long, not for the whole ck-high time.
 
 ## The comparator spent 655 fJ a decision
 
@@ -113,3 +113,15 @@ The first layout script placed the comparator's devices in rows and ran every ne
 ## The layout script stopped on the resized comparator
 
 After the comparator was resized for energy, `make gds` stopped with "no track fits vdd in comparator row 2", because the new 0.5 um PMOS of the decision latch left room for one track only, and outp and outn would not route. Short PMOS now reach the higher tracks through a Metal1 extension, two latch devices swapped places, and the other nets keep one track clear of the latch crossings, which had put 10.7 mV of offset on an intermediate layout. The latch NMOS are still drawn as one 4 um finger where the netlist asks for two, because the script could not route dec or ck with two; LVS matches, since the width is the same, but the latch nodes carry a larger drain junction than intended.
+
+## The converter with the extracted slice found no operating point
+
+To put the drawn slice into the converter benches, the benches were first tried without uic, so that ngspice would set every capacitor's inner node from the operating point. With the slice's schematic the operating point converged by gmin stepping, and a short adc_sine run of five clock periods at tt gave the same node voltages at the sampling edges as the uic start within 10 mV. With the extracted slice, gmin stepping, source stepping and the transient fallback all failed, also with 40 gmin and source steps. The benches therefore keep uic, and `benches/initial_state.py` now writes the .ic lines from the slice netlist that the benches simulate (the extraction numbers the DAC units X0 to Xn), which `make state` takes from `signoff extract`.
+
+## The block benches could not reach the extracted units' inner nodes
+
+In sample_delay at tt with the extracted slice, ngspice ignored every .ic on a DAC unit's inner node ("IC on non-existent node xslice1.x2_1"). The sign-off tool maps a schematic's hierarchical net `xslice1.x1.n` to the extracted net `xslice1.x1_n`, and that mapping also caught the kit capacitor's own inner node `xslice1.x2.1`. The block benches now place their seven slices one level down (`xdac`), as the converter does, where the names pass unchanged.
+
+## The comparator decided 1 mV in 963 ps at ss_hot
+
+The comparator of the first revision took 963 ps at ss_hot and 945 ps at ss_cold to decide 1 mV at the slice input, and 1046 ps at ss_hot as extracted (cmp_delay, slice_decision). The main tail is now driven by ck itself, ahead of the clock buffer, so the pair starts to pull while the buffer still holds the resets on and the latch starts one buffer delay earlier with a larger imbalance. A small second tail on the buffered clock turns off with the resets. The pair is 12u/0.5u, the latch NMOS 3.2u/0.3u and the output NMOS 2.4u/0.2u, and each output's first stage has a reset pull-down gated by the pair drain. The 1 mV decision is now 474 / 751 / 737 / 326 ps at tt / ss_hot / ss_cold / ff_cold on the schematic and 498 / 800 / 777 / 338 ps extracted, at 331 fJ a decision and an offset of 3.79 mV (schematic) and 4.32 mV (extracted, 40 samples at tt). The latch regenerates with a time constant of 72 ps at ss_hot and 87 ps at ss_cold from its own capacitance, so wider or longer latch devices (1.5 to 8 um, L of 0.15 to 0.4 um) did not help. A differential first stage, a vcm of 0.70 or 0.85 V, all resets on ck without a buffer, an equalizer between the latch nodes and a buffer skewed for the reset edge were tried on cmp_delay and gave no net gain or cost too much clock load or energy. Extraction still adds about 125 ps at ss_hot, mostly on the latch nodes, the clock nets and the tail, so the 550 ps budget stays missed.
