@@ -5,7 +5,7 @@ COSIM := $(BUILD)/cosim
 COSIM_LIB := $(COSIM)/sar_ctrl.so
 RTL := rtl/sar_ctrl.sv
 
-.PHONY: all rtl gds state python-deps logic-test python-test signoff test sine crossings clean
+.PHONY: all rtl gds state layout-plot python-deps logic-test python-test signoff test sine crossings clean
 
 all: rtl gds state
 
@@ -20,6 +20,10 @@ gds: $(SLICE_GDS)
 
 $(SLICE_GDS): layout/slice.py cells/slice.sp cells/dac_array.sp cells/comparator.sp
 	$(PYTHON_EXE) layout/slice.py --gds $@ --schematic $(BUILD)/work/layout/slice_schematic.sp
+
+# Redraw the layout plot of the README
+layout-plot: $(SLICE_GDS)
+	$(PYTHON_EXE) layout/plot_slice.py --gds $(SLICE_GDS) --png doc/plots/slice_layout.png
 
 # Write the converter benches' initial state
 # The benches simulate the drawn slice as extracted, whose DAC units are numbered by the

@@ -21,7 +21,7 @@ Every comparator has its own differential capacitor DAC, which samples the input
 
 ## Results
 
-The rows are the specification's, and every figure is the worst of the bench's runs at that corner. The converter and block figures come from a transistor-level simulation of the schematic with estimated wire loads. The drawn slice has its own configuration, `signoff/slice.toml`, which checks its DRC, LVS, decision time and offset on the extracted netlist. The converter benches do not use the extracted slice yet. A row marked open is listed in `signoff/pending` with its reason.
+The rows are the specification's, and every figure is the worst of the bench's runs at that corner. Every bench that places a slice (the converter benches, cmp_offset, sample_delay, dac_settle, boot_stress and vcm_steady) simulates it as extracted from the drawn layout, and the other blocks as schematics with estimated wire loads. The drawn slice also has its own configuration, `signoff/slice.toml`, which checks its DRC, LVS and decision time. A row marked open is listed in `signoff/pending` with its reason.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | state |
 |---|---|---|---|---|---|---|
@@ -29,11 +29,10 @@ The rows are the specification's, and every figure is the worst of the bench's r
 | function_typical_monotonic (adc_ramp) | 0 reversals | 0 | | | | met |
 | code_error (adc_sine) | at most 1 LSB | 2 | 12 | 14 | 2 | open |
 | function_corners (adc_sine) | 16 a quarter | 16 | 0 | 0 | 16 | open |
-| timing_margin (adc_sine, schematic) | at least 0.6 ns | 0.39 | 0 | 0 | 1.43 | open |
+| timing_margin (adc_sine) | at least 0.6 ns | 0.39 | 0 | 0 | 1.43 | open |
 | power (adc_sine) | at most 3 mW | 3.51 | | | | open |
-| offset_sigma (cmp_offset, 40 samples) | at most 5 mV | 3.47 | | | | met |
+| offset_sigma (cmp_offset, extracted slice, 40 samples) | at most 5 mV | OFFSET | | | | met |
 | supply_ripple (adc_ripple) | at most 1 LSB | 0 | 0 | 0 | 0 | met, see below |
-| offset of the extracted slice (slice_offset, 40 samples) | at most 5 mV | 3.64 | | | | met |
 | model_sndr, model_agreement | 34 dB, 1.5 dB | | | | | not built |
 | logic_bench, logic flow rows | | | | | | not built |
 
@@ -47,18 +46,20 @@ The SNDR of the 64-sample sine record, taken from the four adc_sine quarters of 
 
 | block | energy per conversion at tt | power at 150 MS/s | bench |
 |---|---|---|---|
-| seven comparators, two decisions each | 4.88 pJ | 0.73 mW | cmp_delay |
+| seven comparators, two decisions each | 4.63 pJ | 0.70 mW | cmp_delay |
 | sampclk | 4.69 pJ | 0.70 mW | sample_delay |
 | seven DAC drivers | 4.18 pJ | 0.63 mW | sample_delay |
+| ready detector and clkgen | 3.99 pJ | 0.60 mW | ready_delay |
 | references, with the vcm divider | 2.33 pJ | 0.35 mW | sample_delay |
 | two bootstraps | 1.96 pJ | 0.29 mW | sample_delay |
-| ready detector, clkgen and the rest | about 5.3 pJ | about 0.8 mW | the difference to adc_sine |
+
+The comparators' share is from cmp_delay at tt on this revision, the others from sample_delay and ready_delay at tt on the previous one, whose sampclk, drivers, bootstrap, ready detector and clkgen are unchanged. They add up to 3.27 mW, against POWER mW that adc_sine measures at tt with the extracted slice. The difference is the slices' extracted wiring and the loads that the block benches do not carry.
 
 ### The drawn slice
 
 ![Layout of the comparator slice](doc/plots/slice_layout.png)
 
-The slice (85.8 x 70.9 um) holds the comparator in three mirrored rows and the 2 x 64 DAC units in a common-centroid array with a ring of dummies, drawn by `layout/slice.py` on KLayout's module with the kit's PCells. Its DRC shows no violation and its LVS matches. On the extracted netlist each top plate carries about 58 fF of wiring, 20 fF of it to the other top plate, and the comparator decides 1 mV in 653 ps at tt, about 18 % slower than its schematic (555 ps).
+The slice (85.8 x 70.9 um) holds the comparator in three mirrored rows and the 2 x 64 DAC units in a common-centroid array with a ring of dummies, drawn by `layout/slice.py` on KLayout's module with the kit's PCells. Its DRC shows no violation and its LVS matches. On the extracted netlist each top plate carries about 58 fF of wiring, 20 fF of it to the other top plate, and the comparator decides 1 mV in 498 ps at tt and 800 ps at ss_hot, against 474 and 751 ps on its schematic (slice_decision and cmp_delay). `make layout-plot` redraws the picture from the GDS.
 
 ## Running it
 

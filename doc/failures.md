@@ -125,3 +125,11 @@ In sample_delay at tt with the extracted slice, ngspice ignored every .ic on a D
 ## The comparator decided 1 mV in 963 ps at ss_hot
 
 The comparator of the first revision took 963 ps at ss_hot and 945 ps at ss_cold to decide 1 mV at the slice input, and 1046 ps at ss_hot as extracted (cmp_delay, slice_decision). The main tail is now driven by ck itself, ahead of the clock buffer, so the pair starts to pull while the buffer still holds the resets on and the latch starts one buffer delay earlier with a larger imbalance. A small second tail on the buffered clock turns off with the resets. The pair is 12u/0.5u, the latch NMOS 3.2u/0.3u and the output NMOS 2.4u/0.2u, and each output's first stage has a reset pull-down gated by the pair drain. The 1 mV decision is now 474 / 751 / 737 / 326 ps at tt / ss_hot / ss_cold / ff_cold on the schematic and 498 / 800 / 777 / 338 ps extracted, at 331 fJ a decision and an offset of 3.79 mV (schematic) and 4.32 mV (extracted, 40 samples at tt). The latch regenerates with a time constant of 72 ps at ss_hot and 87 ps at ss_cold from its own capacitance, so wider or longer latch devices (1.5 to 8 um, L of 0.15 to 0.4 um) did not help. A differential first stage, a vcm of 0.70 or 0.85 V, all resets on ck without a buffer, an equalizer between the latch nodes and a buffer skewed for the reset edge were tried on cmp_delay and gave no net gain or cost too much clock load or energy. Extraction still adds about 125 ps at ss_hot, mostly on the latch nodes, the clock nets and the tail, so the 550 ps budget stays missed.
+
+## A faster ready detector and clkgen broke the codes with the new comparator
+
+done takes 290 ps and idle 313 ps at ss_hot, the replica output to ck 422 ps (ready_delay), the legs turn on 891 ps after trk and the sampler sees 1.49 V at ff_cold (boot_stress). A revision of the three blocks was built beside the comparator's: rdy NANDs with strong pull-ups and minimum stacks, done and idle trees with each stack drawn twice in opposite order, ck as a NAND of the two cycle enables, a replica of gates and an rppd into cap_cmim, and a bootstrap with a switched well and a gate line precharged from vdd. On its own benches it gave done 249 ps, idle 232 ps, replica output to ck 224 ps and held to ck 161 ps at ss_hot, a sampler stress of 1.44 V at worst, and in adc_sine at ss_hot it brought the cycle-2 start 0.42 ns forward. With the new comparator and the extracted slice, however, adc_sine at tt converted every sample but read codes up to 49 LSB off (quarter 1), while the same run with the previous ready detector, clkgen and bootstrap gave 2 LSB. The cause was not found in this revision. The revised ready detector lets done fall up to 0.4 ns after idle rises at reset and changes when idle falls after the first decision, and both the logic's arming of cycle 2 and clkgen's go2 latch depend on that order, so the three blocks were kept as they were and the revision waits for a testbench of that order with the new comparator's outputs.
+
+## Cycle 2 still does not fit at ss_hot
+
+With the faster comparator and the extracted slice, adc_sine at ss_hot (quarter 0, a run outside CI) gives, after the rising clk edge: aperture 0.71 ns, held 1.98 ns, ck 2.34 ns, done of cycle 1 3.27 ns, idle 4.25 ns, ck of cycle 2 4.67 ns and the last cycle-2 decision 5.6 to 5.8 ns, against the track edge at 4.96 ns. With the ready detector and clkgen of the revision above, ck of cycle 2 came at 4.25 ns and the last decision at 5.0 to 5.2 ns, still after the track edge. The largest remaining step is from the aperture to held (1.27 ns against 0.65 ns in the plan's sequence), where the drivers are enabled 0.39 ns after the aperture and the settling replica adds 0.2 ns to the plates' own settling. A sampclk and driver revision aimed at that step was not finished in this revision: the state reached in its work area moved the aperture error to 290 to 730 ps and held ahead of the plates at every corner (sample_delay and dac_settle on that state), so it was not taken.
