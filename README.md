@@ -27,16 +27,16 @@ The rows are the specification's, and every figure is the worst of the bench's r
 |---|---|---|---|---|---|---|
 | function_typical_missing (adc_ramp) | 0 missing codes | 0 | | | | met |
 | function_typical_monotonic (adc_ramp) | 0 reversals | 0 | | | | met |
-| code_error (adc_sine) | at most 1 LSB | 2 | 12 | 14 | 2 | open |
+| code_error (adc_sine) | at most 1 LSB | 3 | 14 | 19 | 3 | open |
 | function_corners (adc_sine) | 16 a quarter | 16 | 0 | 0 | 16 | open |
-| timing_margin (adc_sine) | at least 0.6 ns | 0.39 | 0 | 0 | 1.43 | open |
-| power (adc_sine) | at most 3 mW | 3.51 | | | | open |
+| timing_margin (adc_sine) | at least 0.6 ns | 0.44 | 0 | 0 | 1.49 | open |
+| power (adc_sine) | at most 3 mW | 3.74 | | | | open |
 | offset_sigma (cmp_offset, extracted slice, 40 samples) | at most 5 mV | OFFSET | | | | met |
 | supply_ripple (adc_ripple) | at most 1 LSB | 0 | 0 | 0 | 0 | met, see below |
 | model_sndr, model_agreement | 34 dB, 1.5 dB | | | | | not built |
 | logic_bench, logic flow rows | | | | | | not built |
 
-The figures are from `.ci/run` of 2026-12-21 on a clean clone of this revision (`signoff run signoff/ennsar3b.toml` and `signoff run signoff/slice.toml`). The first cycle fits the window at every corner, but at ss_hot and ss_cold the comparators (963 ps to decide 1 mV at ss_hot) and the DAC settling leave the second cycle no time before the track edge, so the fine word is forced in every conversion. The ripple bench there converts its mid-code input to a wrong code every time, and its shift of 0 LSB only shows that the wrong code does not move. At tt the input settles to only about 2 % in the track phase, so the near-Nyquist swings read up to 2 LSB toward the previous sample, and at ff_cold the aperture replica leads the input by about 120 ps.
+The figures are from `.ci/run` of 2026-12-21 on a clean clone of revision b260a5d (`signoff run signoff/ennsar3b.toml` and `signoff run signoff/slice.toml`). The first cycle fits the window at every corner, but at ss_hot and ss_cold the step from the aperture to the settled DAC (1.27 ns at ss_hot) and the comparators (800 ps to decide 1 mV at ss_hot on the extracted slice) leave the second cycle no time before the track edge, so the fine word is forced in every conversion. The ripple bench there converts its mid-code input to a wrong code, so its shift says little. At tt and ff_cold the extracted slice's bottom-plate wiring raises the input time constant, which the aperture replica was set without, and the near-Nyquist samples read up to 3 LSB off.
 
 The SNDR of the 64-sample sine record, taken from the four adc_sine quarters of the same run by `benches/sine_record.py`, the last step of `make sine`, is 35.2 dB at tt, 17.3 dB at ss_hot, 16.4 dB at ss_cold and 36.4 dB at ff_cold. The block benches' own rows and their figures are in `signoff/pending` where they are not met, and the crossings of the specification's ranges are in `doc/crossings.md`.
 
@@ -53,7 +53,7 @@ The SNDR of the 64-sample sine record, taken from the four adc_sine quarters of 
 | references, with the vcm divider | 2.33 pJ | 0.35 mW | sample_delay |
 | two bootstraps | 1.96 pJ | 0.29 mW | sample_delay |
 
-The comparators' share is from cmp_delay at tt on this revision, the others from sample_delay and ready_delay at tt on the previous one, whose sampclk, drivers, bootstrap, ready detector and clkgen are unchanged. They add up to 3.27 mW, against POWER mW that adc_sine measures at tt with the extracted slice. The difference is the slices' extracted wiring and the loads that the block benches do not carry.
+The comparators' share is from cmp_delay at tt on this revision, the others from sample_delay and ready_delay at tt on the previous one, whose sampclk, drivers, bootstrap, ready detector and clkgen are unchanged. They add up to 3.27 mW, against 3.74 mW that adc_sine measures at tt with the extracted slice. The difference is the slices' extracted wiring and the loads that the block benches do not carry.
 
 ### The drawn slice
 
