@@ -133,3 +133,7 @@ done takes 290 ps and idle 313 ps at ss_hot, the replica output to ck 422 ps (re
 ## Cycle 2 still does not fit at ss_hot
 
 With the faster comparator and the extracted slice, adc_sine at ss_hot (quarter 0, a run outside CI) gives, after the rising clk edge: aperture 0.71 ns, held 1.98 ns, ck 2.34 ns, done of cycle 1 3.27 ns, idle 4.25 ns, ck of cycle 2 4.67 ns and the last cycle-2 decision 5.6 to 5.8 ns, against the track edge at 4.96 ns. With the ready detector and clkgen of the revision above, ck of cycle 2 came at 4.25 ns and the last decision at 5.0 to 5.2 ns, still after the track edge. The largest remaining step is from the aperture to held (1.27 ns against 0.65 ns in the plan's sequence), where the drivers are enabled 0.39 ns after the aperture and the settling replica adds 0.2 ns to the plates' own settling. A sampclk and driver revision aimed at that step was not finished in this revision: the state reached in its work area moved the aperture error to 290 to 730 ps and held ahead of the plates at every corner (sample_delay and dac_settle on that state), so it was not taken.
+
+## The staircase misses codes with the extracted slice
+
+With the drawn slice extracted in every converter bench, adc_ramp at tt misses one code in quarter 2 and two in quarter 3 and reverses once in quarter 2 (`.ci/run` on a clean clone of revision b260a5d), where the slice's schematic gave no miss and no reversal. Each step is a DC input at the middle of its code and changes by one LSB in track, so incomplete tracking cannot explain it, and a shift of some DAC thresholds by half an LSB from the extracted bottom-plate wiring is the first suspect. The cause was not found in this revision, which is therefore not on main.
