@@ -26,17 +26,13 @@ layout-plot: $(SLICE_GDS)
 	$(PYTHON_EXE) layout/plot_slice.py --gds $(SLICE_GDS) --png doc/plots/slice_layout.png
 
 # Write the converter benches' initial state
-# The benches simulate the drawn slice as extracted, whose DAC units are numbered by the
-# extraction, so their initial conditions are written from that netlist.
-EXTRACTED_SLICE := $(BUILD)/extracted/slice.spice
+# The .ic lines name every DAC unit's inner node as the benches' slice netlist places it.
+SLICE_NETLIST := cells/slice.sp cells/dac_array.sp
 STATE := $(BUILD)/state/initial_state.sp
 state: $(STATE)
 
-$(EXTRACTED_SLICE): $(SLICE_GDS)
-	signoff extract signoff/slice.toml slice
-
-$(STATE): benches/initial_state.py $(EXTRACTED_SLICE)
-	python3 benches/initial_state.py --slice $(EXTRACTED_SLICE) --out $(BUILD)/state
+$(STATE): benches/initial_state.py $(SLICE_NETLIST)
+	python3 benches/initial_state.py --slice $(SLICE_NETLIST) --out $(BUILD)/state
 
 # Build the d_cosim library in a fresh folder, because vlnggen refuses to run
 # beside a stale inputs.h. vlnggen names its library only after a .v source,
@@ -74,7 +70,7 @@ test: python-test logic-test signoff
 # signoff sim exits non-zero when a figure misses its row, and the record is still wanted
 # then, so its status is ignored here. sine_record.py fails when a quarter did not run.
 CORNER ?= tt
-sine: rtl gds state python-deps
+sine: rtl state python-deps
 	-signoff sim signoff/ennsar3b.toml adc_sine --corner $(CORNER)
 	python3 benches/sine_record.py $(BUILD)/signoff/ennsar3b.sim.adc_sine/spec/adc_sine --corner $(CORNER) --plot $(BUILD)/sine_codes.png
 
@@ -82,7 +78,7 @@ sine: rtl gds state python-deps
 # Outside CI; the figures go to $(BUILD)/crossings/spec/table.md and doc/crossings.md.
 CROSSING_CORNERS := ss_cold_bcs,ff_hot_low_wcs,tt_wcs,tt_bcs
 CROSSING_BENCHES := sample_delay boot_stress dac_settle cmp_delay cmp_metastable ready_delay vcm_steady
-crossings: rtl gds state
+crossings: rtl state
 	-signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j 4 --out $(BUILD)/crossings
 	@test -f $(BUILD)/crossings/spec/table.md || (echo "the crossings made no table"; false)
 	@cat $(BUILD)/crossings/spec/table.md

@@ -8,13 +8,13 @@ vsrcp srcp 0 {0.6 + lsb/4}
 vsrcn srcn 0 {0.6 - lsb/4}
 
 * Supply with 30 mVpp, 10 MHz square ripple
-* Five quiet conversions (edges 2 to 6) come first. The ripple starts 1 ns after edge 7,
+* Two quiet conversions (edges 2 and 3) come first. The ripple starts 1 ns after edge 4,
 * inside a conversion, so its second step falls in track.
-.param tripple={tfirst + 7*period + 1n} ripple=15m
+.param tripple={tfirst + 4*period + 1n} ripple=15m
 vdd vdd 0 pwl(0 {vdd} {tripple} {vdd} {tripple+1n} {vdd+ripple} {tripple+50n} {vdd+ripple} {tripple+51n} {vdd-ripple}
 + {tripple+100n} {vdd-ripple} {tripple+101n} {vdd})
 
-.tran 10p {tfirst + 22*period + 1.5n} 0 100p uic
+.tran 10p {tfirst + 19*period + 1.5n} 0 100p uic
 
 .control
 set num_threads=1

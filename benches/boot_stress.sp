@@ -202,21 +202,31 @@ let stress_cascode_v = (x + y + abs(x - y))/2
 echo "stress_cascode_v = $&stress_cascode_v"
 
 * Check that the wells on the boosted nodes and the n+ nodes that swing stay reverse-biased
+* The bootstraps' PMOS sit in a well that follows the higher of vdd and the top plate.
 let well = 0
-let x = vecmax(v(gp) - v(xbootp.top))
-let well = (well + x + abs(well - x))/2
-let x = vecmax(v(xbootp.pgate) - v(xbootp.top))
-let well = (well + x + abs(well - x))/2
-let x = vecmax(v(gn) - v(xbootn.top))
-let well = (well + x + abs(well - x))/2
-let x = vecmax(v(xbootn.pgate) - v(xbootn.top))
-let well = (well + x + abs(well - x))/2
+foreach node gp xbootp.pgate xbootp.top vdd
+  let x = vecmax(v($node) - v(xbootp.well))
+  let well = (well + x + abs(well - x))/2
+end
+foreach node gn xbootn.pgate xbootn.top vdd
+  let x = vecmax(v($node) - v(xbootn.well))
+  let well = (well + x + abs(well - x))/2
+end
+let wellboot = well
 let x = vecmax(v(phi_top) - v(xsampclk.ctop))
 let well = (well + x + abs(well - x))/2
 let x = vecmax(v(xsampclk.bgate) - v(xsampclk.ctop))
 let well = (well + x + abs(well - x))/2
 let well_forward_v = (well + abs(well))/2
 echo "well_forward_v = $&well_forward_v"
+
+* Report the bootstraps' own wells, and the input PMOS's drain on the bottom plate
+let x = vecmax(v(xbootp.bottom) - v(vdd))
+let wellboot = (wellboot + x + abs(wellboot - x))/2
+let x = vecmax(v(xbootn.bottom) - v(vdd))
+let wellboot = (wellboot + x + abs(wellboot - x))/2
+let well_boot_v = (wellboot + abs(wellboot))/2
+echo "well_boot_v = $&well_boot_v"
 let nplus = vecmin(v(xbootp.bottom))
 let x = vecmin(v(xbootn.bottom))
 let nplus = (nplus + x - abs(nplus - x))/2
@@ -253,6 +263,15 @@ let nplus = (nplus + x - abs(nplus - x))/2
 let nplus_forward_v = (abs(nplus) - nplus)/2
 echo "nplus_forward_v = $&nplus_forward_v"
 
+* Report the bootstraps' own n+ nodes, including those the row above leaves out
+let nboot = vecmin(v(xbootp.bottom))
+foreach node xbootp.pgate xbootp.kick xbootp.mid xbootn.bottom xbootn.pgate xbootn.kick xbootn.mid
+  let x = vecmin(v($node))
+  let nboot = (nboot + x - abs(nboot - x))/2
+end
+let nplus_boot_v = (abs(nboot) - nboot)/2
+echo "nplus_boot_v = $&nplus_boot_v"
+
 * Legs on after the track edge, with each gate 0.6 vdd above its input
 meas tran t_trk_rise when v(trk)=vhalf rise=2
 let overdrive_p = v(gp) - v(vinp)
@@ -263,5 +282,12 @@ let legs_on_ps = (t_gp_on - t_trk_rise)*1e12
 let x = (t_gn_on - t_trk_rise)*1e12
 let legs_on_ps = (legs_on_ps + x + abs(legs_on_ps - x))/2
 echo "legs_on_ps = $&legs_on_ps"
+
+* Split the legs' turn-on between the sampling clock and the bootstraps
+meas tran t_phi_rise when v(phi_trk)=vhalf rise=2
+let phi_delay_ps = (t_phi_rise - t_trk_rise)*1e12
+let boot_on_ps = legs_on_ps - phi_delay_ps
+echo "phi_delay_ps = $&phi_delay_ps"
+echo "boot_on_ps = $&boot_on_ps"
 .endc
 .end

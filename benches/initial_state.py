@@ -10,39 +10,59 @@ INPUT_COMMON_MODE = 0.6
 TOP_PLATES = ("topp", "topn")
 
 
-def unit_nodes(netlist):
+def read_subcircuits(paths):
+    """Subcircuits of the netlists: name -> (ports, instance lines), with continuations joined."""
+    subcircuits = {}
+    current = None
+    for path in paths:
+        for line in Path(path).read_text().splitlines():
+            fields = line.split(";")[0].split()
+            if not fields or fields[0].startswith("*"):
+                continue
+            keyword = fields[0].lower()
+            if keyword == ".subckt":
+                current = fields[1].lower()
+                ports = [field.lower() for field in fields[2:] if "=" not in field and field.lower() != "params:"]
+                subcircuits[current] = (ports, [])
+            elif keyword == ".ends":
+                current = None
+            elif current and fields[0].startswith("+") and subcircuits[current][1]:
+                subcircuits[current][1][-1].extend(fields[1:])
+            elif current:
+                subcircuits[current][1].append(fields)
+    return subcircuits
+
+
+def unit_nodes(paths):
     """Inner nodes of the slice's DAC units, as ngspice names them below the slice instance.
 
     The kit's cap_cmim puts 55 mohm in series with its capacitor on the PLUS side, and that inner
-    node starts at 0 V under uic unless it is set. The drawn slice is extracted flat, so its units
-    are found by their top-plate connection.
+    node starts at 0 V under uic unless it is set. The units are found by their top-plate
+    connection, through the schematic's hierarchy or in an extracted slice's flat netlist.
     """
-    lines = []
-    inside = False
-    for line in Path(netlist).read_text().splitlines():
-        fields = line.split()
-        if not fields:
-            continue
-        if fields[0].lower() == ".subckt":
-            inside = fields[1].lower() == "slice"
-            continue
-        if fields[0].lower() == ".ends":
-            inside = False
-            continue
-        if inside and fields[0].startswith("+") and lines:
-            lines[-1] += fields
-        elif inside:
-            lines.append(fields)
+    subcircuits = read_subcircuits(paths)
+    if "slice" not in subcircuits:
+        raise SystemExit(f"{' '.join(map(str, paths))}: no subcircuit slice")
 
-    nodes = []
-    for fields in lines:
-        if not fields[0].lower().startswith("x"):
-            continue
-        positional = [field for field in fields[1:] if "=" not in field]
-        if positional and positional[-1] == "cap_cmim" and positional[0].lower() in TOP_PLATES:
-            nodes.append(f"{fields[0].lower()}.1")
+    def walk(name, nets, path):
+        ports, instances = subcircuits[name]
+        mapping = dict(zip(ports, nets))
+        for fields in instances:
+            if not fields[0].lower().startswith("x"):
+                continue
+            positional = [field.lower() for field in fields[1:] if "=" not in field]
+            model, pins = positional[-1], positional[:-1]
+            local = [mapping.get(pin, f"{path}{pin}") for pin in pins]
+            if model == "cap_cmim":
+                if local[0] in TOP_PLATES:
+                    yield f"{path}{fields[0].lower()}.1"
+            elif model in subcircuits:
+                yield from walk(model, local, f"{path}{fields[0].lower()}.")
+
+    ports, _ = subcircuits["slice"]
+    nodes = list(walk("slice", ports, ""))
     if len(nodes) != 128:
-        raise SystemExit(f"{netlist}: found {len(nodes)} DAC units on the top plates, not 128")
+        raise SystemExit(f"found {len(nodes)} DAC units on the top plates of the slice, not 128")
     return nodes
 
 
@@ -78,13 +98,13 @@ def lines(prefix, slices, plates, units):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--slice", required=True, help="netlist of the slice as the benches simulate it")
+    parser.add_argument("--slice", required=True, nargs="+", help="netlists of the slice as the benches simulate it")
     parser.add_argument("--out", required=True, help="folder for initial_state.sp and initial_state_slices.sp")
     arguments = parser.parse_args()
 
     # Find the units of the slice
     units = unit_nodes(arguments.slice)
-    print(f"read {len(units)} DAC units from {arguments.slice}")
+    print(f"read {len(units)} DAC units from {' '.join(arguments.slice)}")
 
     # Write the whole converter's state and the slices' state of the block benches
     folder = Path(arguments.out)

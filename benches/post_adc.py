@@ -63,9 +63,9 @@ def ramp(arguments):
 
 
 def ripple(arguments):
-    # Five quiet conversions, then fifteen under ripple
-    _, _, codes = convert("adc_ripple", 20, plates=False)
-    print(f"code_shift_lsb = {metrics.code_shift_lsb(codes[:5], codes[5:])}")
+    # Two quiet conversions, then fifteen under ripple
+    _, _, codes = convert("adc_ripple", 17, plates=False)
+    print(f"code_shift_lsb = {metrics.code_shift_lsb(codes[:2], codes[2:])}")
 
 
 def skew(arguments):

@@ -59,16 +59,21 @@ xbbbn outp yb vss vss sg13_lv_nmos w=2.4u l=0.2u ng=2
 xbbbp outp yb vdd vdd sg13_lv_pmos w=2.1u l=0.13u ng=2
 
 * Decision latch
-* NAND pair, set by outn and reset by outp, holds dec while both outputs are high. It is sized
-* for one logic input, so dec follows outp within 0.2 ns at ss.
+* A NAND pair, set by outn and reset by outp, holds dec while both outputs are high. Through
+* the pair alone dec falls only after decb has risen, two stages after outp, and with the drawn
+* wiring that was 0.15 ns at tt, after done had captured the coarse word. So each side also
+* has a direct pull-down from the node ahead of the opposite output: yb rises as outp falls,
+* and pulls dec down in one stage, before the ready detector raises done two stages after outp.
 xsetp dec outn vdd vdd sg13_lv_pmos w=1u l=0.13u
 xsetq dec decb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xsetn dec outn setstack vss sg13_lv_nmos w=1.5u l=0.13u
 xsetm setstack decb vss vss sg13_lv_nmos w=1.5u l=0.13u
+xsetf dec yb vss vss sg13_lv_nmos w=1u l=0.13u   ; twice the keeper PMOS's strength and more
 xresetp decb outp vdd vdd sg13_lv_pmos w=1u l=0.13u
 xresetq decb dec vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xresetn decb outp resetstack vss sg13_lv_nmos w=1.5u l=0.13u
 xresetm resetstack dec vss vss sg13_lv_nmos w=1.5u l=0.13u
+xresetf decb ya vss vss sg13_lv_nmos w=1u l=0.13u
 
 * Estimated wire loads
 cwck ck vss 1f   ; clock pin to the tail and the first inverter

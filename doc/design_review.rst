@@ -193,9 +193,14 @@ then run on the shortest bench that could show it.
        ff_cold the comparators could reset and erase dec before the register captures it.
      - serious
      - Each comparator holds dec in its own SR latch through reset, the coarse word is the held
-       dec once done has been seen, and en1 falls only from the coarse register's output. The
-       flow's hold constraint from en1 to dec waits for the flow.
-     - comparator_hold (``cmp_delay``, dec through three resets at every corner).
+       dec once done has been seen, and en1 falls only from the coarse register's output. Each
+       latch side also has a direct pull-down from the node ahead of the opposite output, so dec
+       has settled when done rises two stages after outp and outn. The flow's hold constraint
+       from en1 to dec waits for the flow.
+     - comparator_hold (``cmp_delay``, dec through three resets at every corner), with the delay
+       from outp to a falling dec printed as tclear; adc_ramp at tt on the drawn slice showed the
+       race before the pull-downs were added (failure notes, the staircase with the extracted
+       slice).
    * - 22
      - With the input on a comparator's threshold, both StrongARM outputs fall together, an
        ordinary NAND reports the comparator as ready, and the code reads 8k + 7 instead of 8k.

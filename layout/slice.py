@@ -354,7 +354,7 @@ def draw_array(kit, drawing, units):
 ROWS = [
     {"kind": "nmos", "gate": "above", "devices": ["xinn", "xinp", "xtail", "xswn"]},
     {"kind": "nmos", "gate": "above", "devices": ["xlan", "xbaan", "xbaar", "xbabn", "xckbn", "xckan", "xtailb",
-                                                   "xsetm", "xsetn"]},
+                                                   "xsetm", "xsetn", "xresetf"]},
     {"kind": "pmos", "gate": "below", "devices": ["xlap", "xrap", "xrdp", "xbaap", "xbabp", "xckap", "xckbp", "xsetp",
                                                    "xsetq"]},
 ]
@@ -363,7 +363,7 @@ PARTNERS = {
     "xckan": "xckan",
     "xckbp": "xckbp", "xckap": "xckap", "xlan": "xlbn", "xbaan": "xbban", "xbabn": "xbbbn", "xlap": "xlbp",
     "xrap": "xrbp", "xrdp": "xrdn", "xbaar": "xbbar", "xbaap": "xbbap", "xbabp": "xbbbp",
-    "xsetn": "xresetn", "xsetm": "xresetm", "xsetp": "xresetp", "xsetq": "xresetq",
+    "xsetn": "xresetn", "xsetm": "xresetm", "xresetf": "xsetf", "xsetp": "xresetp", "xsetq": "xresetq",
 }
 ROW_HEIGHT = {"nmos": 4.0, "pmos": 2.0}
 ROW_GAP = [1.3, 1.9]

@@ -128,12 +128,18 @@ The comparator of the first revision took 963 ps at ss_hot and 945 ps at ss_cold
 
 ## A faster ready detector and clkgen broke the codes with the new comparator
 
-done takes 290 ps and idle 313 ps at ss_hot, the replica output to ck 422 ps (ready_delay), the legs turn on 891 ps after trk and the sampler sees 1.49 V at ff_cold (boot_stress). A revision of the three blocks was built beside the comparator's: rdy NANDs with strong pull-ups and minimum stacks, done and idle trees with each stack drawn twice in opposite order, ck as a NAND of the two cycle enables, a replica of gates and an rppd into cap_cmim, and a bootstrap with a switched well and a gate line precharged from vdd. On its own benches it gave done 249 ps, idle 232 ps, replica output to ck 224 ps and held to ck 161 ps at ss_hot, a sampler stress of 1.44 V at worst, and in adc_sine at ss_hot it brought the cycle-2 start 0.42 ns forward. With the new comparator and the extracted slice, however, adc_sine at tt converted every sample but read codes up to 49 LSB off (quarter 1), while the same run with the previous ready detector, clkgen and bootstrap gave 2 LSB. The cause was not found in this revision. The revised ready detector lets done fall up to 0.4 ns after idle rises at reset and changes when idle falls after the first decision, and both the logic's arming of cycle 2 and clkgen's go2 latch depend on that order, so the three blocks were kept as they were and the revision waits for a testbench of that order with the new comparator's outputs.
+done takes 290 ps and idle 313 ps at ss_hot, the replica output to ck 422 ps (ready_delay), the legs turn on 891 ps after trk and the sampler sees 1.49 V at ff_cold (boot_stress). A revision of the three blocks was built beside the comparator's: rdy NANDs with strong pull-ups and minimum stacks, done and idle trees with each stack drawn twice in opposite order, ck as a NAND of the two cycle enables, a replica of gates and an rppd into cap_cmim, and a bootstrap with a switched well and a gate line precharged from vdd. On its own benches it gave done 249 ps, idle 232 ps, replica output to ck 224 ps and held to ck 161 ps at ss_hot and a sampler stress of 1.44 V at worst. With the new comparator and the extracted slice, adc_sine at tt then read codes up to 49 LSB off (quarter 1), while the previous ready detector, clkgen and bootstrap gave 2 LSB, so the revision was first left out. The cause was the race between dec and done described under the staircase below: the faster done captured the coarse word before a comparator's dec had fallen. With the decision latch's direct pull-downs, the revision reads 2 LSB in the same quarter at tt with a margin of 0.70 ns against 0.43 ns, and it is now in the design. The NANDs that build idle also have stronger pull-ups (0.6 um), so idle falls at the first decision of a cycle before the logic arms cycle 2.
 
 ## Cycle 2 still does not fit at ss_hot
 
-With the faster comparator and the extracted slice, adc_sine at ss_hot (quarter 0, a run outside CI) gives, after the rising clk edge: aperture 0.71 ns, held 1.98 ns, ck 2.34 ns, done of cycle 1 3.27 ns, idle 4.25 ns, ck of cycle 2 4.67 ns and the last cycle-2 decision 5.6 to 5.8 ns, against the track edge at 4.96 ns. With the ready detector and clkgen of the revision above, ck of cycle 2 came at 4.25 ns and the last decision at 5.0 to 5.2 ns, still after the track edge. The largest remaining step is from the aperture to held (1.27 ns against 0.65 ns in the plan's sequence), where the drivers are enabled 0.39 ns after the aperture and the settling replica adds 0.2 ns to the plates' own settling. A sampclk and driver revision aimed at that step was not finished in this revision: the state reached in its work area moved the aperture error to 290 to 730 ps and held ahead of the plates at every corner (sample_delay and dac_settle on that state), so it was not taken.
+With the faster comparator and the extracted slice, adc_sine at ss_hot (quarter 0, a run outside CI) gave, after the rising clk edge: aperture 0.71 ns, held 1.98 ns, ck 2.34 ns, done of cycle 1 3.27 ns, idle 4.25 ns, ck of cycle 2 4.67 ns and the last cycle-2 decision 5.6 to 5.8 ns, against the track edge at 4.96 ns. A sampclk and driver revision aimed at the step from the aperture to held (1.27 ns against 0.65 ns in the plan's sequence) was not finished: the state reached in its work area moved the aperture error to 290 to 730 ps and held ahead of the plates at every corner (sample_delay and dac_settle on that state), so it was not taken.
+
+With the revised ready detector and clkgen, the latch fix and the slice's schematic (quarter 0, runs outside CI), ck of cycle 2 comes at 4.14 ns and the last decision at 4.97 to 5.16 ns at ss_hot against the track edge at 4.97 ns, and at 4.26 to 4.30 ns and 5.03 to 5.17 ns at ss_cold against 5.16 ns, so cycle 2 now ends right at the track edge. The plates switched by the cycle-2 bits are within 3 mV of their reference 0.33 ns after c2 at both slow corners, while ck follows c2 by 0.81 to 0.87 ns. Both starts of cycle 2 take that long: the settling replica (678 ps at ss_hot) and the path from the first decision through ck falling, the comparators' reset (409 ps), idle (232 ps) and clkgen (236 ps). Both must be shortened together to gain time.
 
 ## The staircase misses codes with the extracted slice
 
-With the drawn slice extracted in every converter bench, adc_ramp at tt misses one code in quarter 2 and two in quarter 3 and reverses once in quarter 2 (`.ci/run` on a clean clone of revision b260a5d), where the slice's schematic gave no miss and no reversal. Each step is a DC input at the middle of its code and changes by one LSB in track, so incomplete tracking cannot explain it, and a shift of some DAC thresholds by half an LSB from the extracted bottom-plate wiring is the first suspect. The cause was not found in this revision, which is therefore not on main.
+With the drawn slice extracted in every converter bench, adc_ramp at tt missed one code in quarter 2 and two in quarter 3 and reversed once in quarter 2 (`.ci/run` on a clean clone of revision b260a5d), where the slice's schematic gave no miss and no reversal. Two causes were found in runs of quarters 2 and 3 at tt outside CI.
+
+The first was a race between dec and done. The decision latch was a NAND pair, so dec fell only after decb had risen, two stages after outp, and with the drawn wiring dec crossed half the supply about 0.19 ns after outp, together with done. The coarse register then took a stale 1 from a comparator that had decided 0 with 1.5 LSB of input (code 38 read as 40). Each side of the latch now also has a direct pull-down from the node ahead of the opposite output (yb for dec, ya for decb), so dec follows outp within 36 ps at tt (cmp_delay, tclear). The layout script draws the two devices in the middle comparator row, with each pull-down beside the output stage that drives its gate. The slice's 1 mV decision became 31 ps slower at tt (529 ps against 498 ps, slice_decision).
+
+The second is not mended. With the latch fixed, quarter 3 still missed codes 49 and 56: in cycle 2 a fine comparator whose top plates stood 5 to 8 mV on the correct side at the clock edge (about half an LSB at the top plates, which carry 17.6 mV a code) resolved the wrong way, in four of eleven such cases, all with the coarse word at 6 or 7. The same slice decides on its own bench with 0.2 mV of systematic offset (slice_decision, also with a 300 ps clock edge). A slice made of the extracted DAC array with the comparator's schematic converted quarter 3 without a miss, and so did the slice's schematic. Setting every pair of mirrored coupling capacitances of the extracted slice to their mean did not help (two misses), ideal references left one miss, and 20 pF on each reference pin gave four. The drawn comparator therefore loses a few millivolts of decision margin in the converter, through its slower regeneration while the other six comparators resolve, and the attenuation of the top plates by their extracted wiring (about 58 fF each, 20 fF of it between the two) leaves too little margin for mid-code inputs. The converter benches simulate the slice's schematic again, the drawn slice keeps its own configuration (DRC, LVS, decision time and offset on the extracted netlist), and the extracted converter stays open in `signoff/pending`.
