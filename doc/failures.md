@@ -145,3 +145,7 @@ With the drawn slice extracted in every converter bench, adc_ramp at tt missed o
 The first was a race between dec and done. The decision latch was a NAND pair, so dec fell only after decb had risen, two stages after outp, and with the drawn wiring dec crossed half the supply about 0.19 ns after outp, together with done. The coarse register then took a stale 1 from a comparator that had decided 0 with 1.5 LSB of input (code 38 read as 40). Each side of the latch now also has a direct pull-down from the node ahead of the opposite output (yb for dec, ya for decb), so dec follows outp within 36 ps at tt (cmp_delay, tclear). The layout script draws the two devices in the middle comparator row, with each pull-down beside the output stage that drives its gate. The slice's 1 mV decision became 31 ps slower at tt (529 ps against 498 ps, slice_decision).
 
 The second is not mended. With the latch fixed, quarter 3 still missed codes 49 and 56: in cycle 2 a fine comparator whose top plates stood 5 to 8 mV on the correct side at the clock edge (about half an LSB at the top plates, which carry 17.6 mV a code) resolved the wrong way, in four of eleven such cases, all with the coarse word at 6 or 7. The same slice decides on its own bench with 0.2 mV of systematic offset (slice_decision, also with a 300 ps clock edge). A slice made of the extracted DAC array with the comparator's schematic converted quarter 3 without a miss, and so did the slice's schematic. Setting every pair of mirrored coupling capacitances of the extracted slice to their mean did not help (two misses), ideal references left one miss, and 20 pF on each reference pin gave four. The drawn comparator therefore loses a few millivolts of decision margin in the converter, through its slower regeneration while the other six comparators resolve, and the attenuation of the top plates by their extracted wiring (about 58 fF each, 20 fF of it between the two) leaves too little margin for mid-code inputs. The converter benches simulate the slice's schematic again, the drawn slice keeps its own configuration (DRC, LVS, decision time and offset on the extracted netlist), and the extracted converter stays open in `signoff/pending`.
+
+## A single-device settling replica did not track the plates better
+
+held rises 253 ps after the last plate has settled at ss_hot and 75 ps before it at ff_cold (dac_settle), because sampclk's settling replica, two series NMOS discharging 44 fF, slows by 1.76 times from tt to ss_hot while the plates slow by about 1.47 times (adc_sine, quarter 0, runs outside CI). One NMOS of 0.75 um or 0.5 um into a larger capacitor was tried in place of the pair, with the capacitor set for tt (dac_settle at the four corners, runs outside CI). The spread between ss_hot and ff_cold grew from 328 ps to 340 to 400 ps, so the pair stays. A replica that tracks the drivers needs their boosted gate drive, which was not tried.
