@@ -61,14 +61,14 @@ xbbbp outp yb vdd vdd sg13_lv_pmos w=2.1u l=0.13u ng=2
 * Decision latch
 * A NAND pair, set by outn and reset by outp, holds dec while both outputs are high. Through
 * the pair alone dec falls only after decb has risen, two stages after outp, and with the drawn
-* wiring that was 0.15 ns at tt, after done had captured the coarse word. So each side also
+* wiring that was about 0.19 ns at tt, as late as done, which captures the coarse word. So each side also
 * has a direct pull-down from the node ahead of the opposite output: yb rises as outp falls,
 * and pulls dec down in one stage, before the ready detector raises done two stages after outp.
 xsetp dec outn vdd vdd sg13_lv_pmos w=1u l=0.13u
 xsetq dec decb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xsetn dec outn setstack vss sg13_lv_nmos w=1.5u l=0.13u
 xsetm setstack decb vss vss sg13_lv_nmos w=1.5u l=0.13u
-xsetf dec yb vss vss sg13_lv_nmos w=1u l=0.13u   ; twice the keeper PMOS's strength and more
+xsetf dec yb vss vss sg13_lv_nmos w=1u l=0.13u   ; overpowers the 0.5 um keeper at once
 xresetp decb outp vdd vdd sg13_lv_pmos w=1u l=0.13u
 xresetq decb dec vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xresetn decb outp resetstack vss sg13_lv_nmos w=1.5u l=0.13u

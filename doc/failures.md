@@ -106,8 +106,8 @@ A copy of the converter top with every block's vdd and reference pins on their o
 
 The first `.ci/run` of the revised design on a clean clone took 220 CPU-minutes and 31.9 minutes of wall time on eight cores, with about 186 of them in the 24 converter runs (8 to 10 minutes each), and it stopped before the slice's own configuration because the planted offset fault no longer applied to the redesigned comparator. The converter benches now run with a relative tolerance of 2e-3, which took one quarter at tt from 395 to 296 CPU-seconds. Against the run at 1e-3, 25 of the 28 converter runs gave the same codes, one sample each of an adc_sine quarter at tt and at ff_cold moved by one code with its input within 0.2 LSB of a threshold, three forced conversions at ss_cold changed, no row's figure changed, and the smallest margin at tt moved from 0.435 to 0.393 ns. The offset benches gave every transient a 10 ps largest step in place of their 5 ps print step and search the flip point in 10 steps of 12 (80 mV wide, so the last step is 0.08 mV), which takes a sample from 15 to 4.7 CPU-seconds and moved eight samples by at most 0.07 mV. The fault patch was drawn again for the new pair. The next `.ci/run` took 199 CPU-minutes and 26.5 minutes of wall time, and passed. Two later runs of the same benches took 185 and 205 CPU-minutes, so the saving is not enough: the budget of 200 CPU-minutes is still missed in some runs, and the converter benches need a further cut (for example one reset period less at the start of each run, about 5 %).
 
-
 The revision with the slice's schematic in the converter, the faster comparator and the revised ready detector and clkgen took 205 CPU-minutes in `.ci/run` on a clean clone (revision bee8264, 27.2 minutes of wall time), 102 of them in the 16 adc_sine quarters. The ripple bench was first cut from five quiet conversions to two, which leaves its fifteen conversions under one ripple period. The trapezoidal rule in place of gear took one adc_sine quarter at tt from 330 to 231 CPU-seconds, with two codes within a step of a threshold moved by one, the margin moved by 23 ps (0.700 to 0.677 ns) and the power by 0.8 % (3.359 to 3.385 mW). It was not taken, because at ss_hot, where cycle 2 ends right at the track edge, the two quiet conversions of adc_ripple then read 32 and 33, and the bench cannot judge a shift from quiet codes that disagree. A larger trtol with gear changed nothing. The next `.ci/run`, on revision c0fbaf0 with the same circuits and benches, took 162 CPU-minutes and 21.4 minutes and gave the same figures, so the CPU time of the same work varies by up to a quarter from run to run on this machine, and a slow run can still exceed the budget of 200 CPU-minutes. The next cut waits for a cycle 2 that ends clear of the track edge at the slow corners, which would let the converter benches take the trapezoidal rule.
+
 ## The first drawn comparator was 65 % slower than its schematic
 
 The first layout script placed the comparator's devices in rows and ran every net on its own straight track through one shared channel. Extracted, the latch nodes carried 26 fF each, the pair drains 16 fF and the clock nets 30 to 33 fF, and the slice decided 1 mV in 768 ps at tt against 465 ps on the schematic (slice_decision, with the comparator of that time). The comparator is now drawn in three mirrored rows, each device next to the ones it connects to, with the short nets routed over the devices. The latch nodes then carry about 7 fF, the pair drains 6 fF and cki 13 fF, and the slice of the final comparator decides in 653 ps at tt against 555 ps on its schematic (signoff run signoff/slice.toml in the CI run of 2026-12-21).
@@ -130,13 +130,13 @@ The comparator of the first revision took 963 ps at ss_hot and 945 ps at ss_cold
 
 ## A faster ready detector and clkgen broke the codes with the new comparator
 
-done takes 290 ps and idle 313 ps at ss_hot, the replica output to ck 422 ps (ready_delay), the legs turn on 891 ps after trk and the sampler sees 1.49 V at ff_cold (boot_stress). A revision of the three blocks was built beside the comparator's: rdy NANDs with strong pull-ups and minimum stacks, done and idle trees with each stack drawn twice in opposite order, ck as a NAND of the two cycle enables, a replica of gates and an rppd into cap_cmim, and a bootstrap with a switched well and a gate line precharged from vdd. On its own benches it gave done 249 ps, idle 232 ps, replica output to ck 224 ps and held to ck 161 ps at ss_hot and a sampler stress of 1.44 V at worst. With the new comparator and the extracted slice, adc_sine at tt then read codes up to 49 LSB off (quarter 1), while the previous ready detector, clkgen and bootstrap gave 2 LSB, so the revision was first left out. The cause was the race between dec and done described under the staircase below: the faster done captured the coarse word before a comparator's dec had fallen. With the decision latch's direct pull-downs, the revision reads 2 LSB in the same quarter at tt with a margin of 0.70 ns against 0.43 ns, and it is now in the design. The NANDs that build idle also have stronger pull-ups (0.6 um), so idle falls at the first decision of a cycle before the logic arms cycle 2.
+done takes 290 ps and idle 313 ps at ss_hot, the replica output to ck 422 ps (ready_delay), the legs turn on 891 ps after trk and the sampler sees 1.49 V at ff_cold (boot_stress). A revision of the three blocks was built beside the comparator's: rdy NANDs with strong pull-ups and minimum stacks, done and idle trees with each stack drawn twice in opposite order, ck as a NAND of the two cycle enables, a replica of gates and an rppd into cap_cmim, and a bootstrap with a switched well and a gate line precharged from vdd. On its own benches it gave done 249 ps, idle 232 ps, replica output to ck 224 ps and held to ck 161 ps at ss_hot and a sampler stress of 1.44 V at worst. With the new comparator and the extracted slice, adc_sine at tt then read codes up to 49 LSB off (quarter 1), while the previous ready detector, clkgen and bootstrap gave 2 LSB, so the revision was first left out. The cause was the race between dec and done described under the staircase below: the faster done captured the coarse word before a comparator's dec had fallen. With the decision latch's direct pull-downs the revision reads 2 LSB in the same quarter at tt, with a margin of 0.70 ns on the slice's schematic (`.ci/run` of revision c0fbaf0), and it is now in the design. The NANDs that build idle also have stronger pull-ups (0.6 um), so idle falls at the first decision of a cycle before the logic arms cycle 2.
 
 ## Cycle 2 still does not fit at ss_hot
 
 With the faster comparator and the extracted slice, adc_sine at ss_hot (quarter 0, a run outside CI) gave, after the rising clk edge: aperture 0.71 ns, held 1.98 ns, ck 2.34 ns, done of cycle 1 3.27 ns, idle 4.25 ns, ck of cycle 2 4.67 ns and the last cycle-2 decision 5.6 to 5.8 ns, against the track edge at 4.96 ns. A sampclk and driver revision aimed at the step from the aperture to held (1.27 ns against 0.65 ns in the plan's sequence) was not finished: the state reached in its work area moved the aperture error to 290 to 730 ps and held ahead of the plates at every corner (sample_delay and dac_settle on that state), so it was not taken.
 
-With the revised ready detector and clkgen, the latch fix and the slice's schematic (quarter 0, runs outside CI), ck of cycle 2 comes at 4.14 ns and the last decision at 4.97 to 5.16 ns at ss_hot against the track edge at 4.97 ns, and at 4.26 to 4.30 ns and 5.03 to 5.17 ns at ss_cold against 5.16 ns, so cycle 2 now ends right at the track edge. The plates switched by the cycle-2 bits are within 3 mV of their reference 0.33 ns after c2 at both slow corners, while ck follows c2 by 0.81 to 0.87 ns. Both starts of cycle 2 take that long: the settling replica (678 ps at ss_hot) and the path from the first decision through ck falling, the comparators' reset (409 ps), idle (232 ps) and clkgen (236 ps). Both must be shortened together to gain time.
+With the revised ready detector and clkgen, the latch fix and the slice's schematic (quarter 0, runs outside CI), ck of cycle 2 comes at 4.14 ns and the last decision at 4.97 to 5.16 ns at ss_hot against the track edge at 4.97 ns, and at 4.26 to 4.30 ns and 5.03 to 5.17 ns at ss_cold against 5.16 ns, so cycle 2 now ends right at the track edge. The plates switched by the cycle-2 bits are within 3 mV of their reference 0.33 ns after c2 at both slow corners, while ck follows c2 by 0.81 to 0.87 ns. Two paths start cycle 2, and both take that long at ss_hot: the settling replica (678 ps), and the path from the first decision through ck falling, the comparators' reset (414 ps), idle (232 ps) and clkgen (236 ps), all from cmp_delay and ready_delay in the `.ci/run` of revision c0fbaf0. Both must be shortened together to gain time.
 
 ## The staircase misses codes with the extracted slice
 
