@@ -121,17 +121,17 @@ make test
 
 ## Simulation time
 
-`.ci/run` on a clean clone with an empty HOME, which installs the packages, builds the logic and the layout, runs `make test` and prints `signoff/pending`, took 21.4 minutes of wall time and 162 CPU-minutes on eight cores (2026-12-21, revision c0fbaf0), and ended in SIGNOFF OPEN for both configurations with exit status 0. The converter has about 1000 MOSFETs and 900 capacitor units. The CPU time of each bench class in that run, one thread a run:
+`.ci/run` on a clean clone with an empty HOME, which installs the packages, builds the logic and the layout, runs `make test` and prints `signoff/pending`, took 26.4 minutes of wall time and 196 CPU-minutes on eight cores (2026-12-21, revision c642c98), and ended in SIGNOFF OPEN for both configurations with exit status 0. The converter has about 1000 MOSFETs and 900 capacitor units. The CPU time of each bench class in that run, one thread a run:
 
 | bench | runs | CPU-minutes a run | CPU-minutes |
 |---|---|---|---|
-| adc_sine (one quarter) | 16 | 3.7 to 5.1 | 69 |
-| adc_ramp (one quarter) | 4 | 5.6 to 6.0 | 23 |
-| adc_ripple | 4 | 4.7 to 6.1 | 22 |
-| adc_skew, adc_threshold | 4 | 1.4 to 2.3 | 8 |
-| boot_stress, sample_delay, dac_settle, ready_delay, vcm_steady | 17 | 0.9 to 2.1 | 24 |
-| cmp_offset, cmp_delay, cmp_metastable | 48 | 0.04 to 0.16 | 5 |
-| the slice: slice_offset and slice_decision | 44 | 0.1 to 0.6 | 7 |
-| builds, DRC, LVS, extraction and the two planted faults | | | 4 |
+| adc_sine (one quarter) | 16 | 4.7 to 6.2 | 88 |
+| adc_ramp (one quarter) | 4 | 5.7 to 6.3 | 24 |
+| adc_ripple | 4 | 4.5 to 6.1 | 22 |
+| adc_skew, adc_threshold | 4 | 2.0 to 2.8 | 10 |
+| boot_stress, sample_delay, dac_settle, ready_delay, vcm_steady | 17 | 1.2 to 2.9 | 33 |
+| cmp_offset, cmp_delay, cmp_metastable | 48 | 0.06 to 0.18 | 6 |
+| the slice: slice_offset and slice_decision | 44 | 0.1 to 0.6 | 10 |
+| builds, DRC, LVS, extraction and the two planted faults | | | 5 |
 
-These are the wall times of each single-threaded run with eight side by side, so they include some sharing of the cores. A machine with two cores needs about 85 minutes for the whole run. The same check on revision bee8264, whose circuits, benches and figures are the same, took 205 CPU-minutes and 27.2 minutes earlier that day, 102 of them in adc_sine. The CPU time of the same work thus varies by up to a quarter from run to run on this machine, and a slow run can still exceed the 200 CPU-minutes that CI may take.
+These are the wall times of each single-threaded run with eight side by side, so they include some sharing of the cores. A machine with two cores needs about 100 minutes for the whole run. The same check with the same circuits, benches and figures took 205 CPU-minutes on revision bee8264 and 162 CPU-minutes on revision c0fbaf0 earlier that day, so the CPU time of the same work varies by up to a quarter from run to run on this machine, and a slow run can exceed the 200 CPU-minutes that CI may take.
