@@ -57,7 +57,7 @@ xprecharge vdd phi gate vss sg13_lv_nmos w=12u l=0.13u
 * its oxide. At hold entry it is lifted to vdd straight from phi, before the gate line comes
 * down. Left to the gate line alone, it was coupled 0.17 V below ground and put 1.49 V on the
 * cascode's oxide at ff_cold.
-xpass top pgate gate well sg13_lv_pmos w=24u l=0.13u   ; charges the gate line within about 0.1 ns at ss
+xpass top pgate gate well sg13_lv_pmos w=24u l=0.13u ng=2   ; charges the gate line within about 0.1 ns at ss
 xpgateup top gate pgate well sg13_lv_pmos w=3u l=0.13u
 xpgatehigh vdd phi pgate well sg13_lv_pmos w=4u l=0.13u
 xpgatecasc pgate vdd kick vss sg13_lv_nmos w=8u l=0.13u   ; overpowers the pgate pull-ups at track entry

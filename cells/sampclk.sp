@@ -22,7 +22,7 @@ xdet2p det2 det1 vdd vdd sg13_lv_pmos w=3u l=0.13u
 xdet2n det2 det1 vss vss sg13_lv_nmos w=1.5u l=0.13u
 xdet3p det3 det2 vdd vdd sg13_lv_pmos w=8u l=0.13u
 xdet3n det3 det2 vss vss sg13_lv_nmos w=4u l=0.13u
-xapp ap det3 vdd vdd sg13_lv_pmos w=24u l=0.13u
+xapp ap det3 vdd vdd sg13_lv_pmos w=24u l=0.13u ng=2
 xapn ap det3 vss vss sg13_lv_nmos w=12u l=0.13u
 
 * Pull phi_top down at the aperture
@@ -92,17 +92,18 @@ xphid phi_trk en_drv vss vss sg13_lv_nmos w=2u l=0.13u
 * charge, and waiting for it would add three gate delays to every conversion.
 xenxp enx trkb vdd vdd sg13_lv_pmos w=16u l=0.13u
 xenxn enx trkb vss vss sg13_lv_nmos w=8u l=0.13u
-xendp en_drv enx vdd vdd sg13_lv_pmos w=56u l=0.13u
+xendp en_drv enx vdd vdd sg13_lv_pmos w=56u l=0.13u ng=4
 xendn en_drv enx vss vss sg13_lv_nmos w=28u l=0.13u
 
 * Settling replica
-* Two series NMOS of a one-unit driver path discharge 44 fF, so that held moves with the
-* drivers' corner. The capacitor is set on dac_settle at tt, where held follows the last
-* plate's settling to LSB/8.
+* Two series NMOS of a one-unit driver path discharge 33 fF, so that held moves with the
+* drivers' corner. The replica slows more than the plates toward ss, so the capacitor is set
+* on dac_settle to bring held within about 40 ps of the last plate's settling to LSB/8 at tt
+* and ff_cold.
 xsrpre settle en_drv vdd vdd sg13_lv_pmos w=1u l=0.13u
 xsrdata settle vdd srmid vss sg13_lv_nmos w=0.75u l=0.13u
 xsren srmid en_drv vss vss sg13_lv_nmos w=0.75u l=0.13u
-xcsettle settle vss cap_cmim w=5.4u l=5.4u   ; 44 fF
+xcsettle settle vss cap_cmim w=4.7u l=4.7u   ; 33 fF
 xsdetp settleb settle vdd vdd sg13_lv_pmos w=1u l=0.13u
 xsdetn settleb settle vss vss sg13_lv_nmos w=0.5u l=0.13u
 

@@ -82,6 +82,43 @@ def test_margin_from_last_decision():
     assert margin == pytest.approx(expected * 1e9, abs=0.01)
 
 
+def plated(late_plate=False):
+    vectors, codes = synthetic()
+    time = vectors["time"]
+    starts = FIRST + PERIOD * np.arange(EDGES)
+
+    # c2 high from 1.0 ns after the edge, and ck of cycle 2 from 1.2 ns until it falls at 2.225 ns
+    vectors["v(xadc.c2)"] = square(time, starts + 1.0e-9, 1.5e-9)
+    vectors["v(xadc.ck)"] = np.maximum(square(time, starts + 0.3e-9, 0.45e-9), square(time, starts + 1.2e-9, 1.0e-9))
+
+    # A plate steps 1.0 ns after each edge and holds from 1.5 ns, or creeps on with 0.5 ns when late
+    for name in record.plate_names():
+        vectors[f"v({name})"] = np.full(time.size, 0.2)
+    if late_plate:
+        since = time - starts[np.clip(np.searchsorted(starts, time) - 1, 0, EDGES - 1)] - 1.0e-9
+        vectors["v(xadc.bp1_0)"] = 0.2 + 0.1 * np.where(since > 0, 1 - np.exp(-since / 0.5e-9), 0)
+    else:
+        vectors["v(xadc.bp1_0)"] = 0.2 + 0.1 * square(time, starts + 1.0e-9, 0.5e-9, rise=1e-12) / VDD
+
+    # The comparators' reset kicks a plate by 10 mV 0.1 ns after ck falls
+    vectors["v(xadc.bn1_0)"] = 0.2 + 0.01 * square(time, starts + 2.3e-9, 0.2e-9, rise=1e-12) / VDD
+    return vectors
+
+
+def test_settling_stops_where_cycle_two_ends():
+    items = record.conversions(plated(), VDD, 3, 16)
+    for item in items:
+        assert item.settled - item.edge == pytest.approx(1.5e-9, abs=5e-12)
+
+
+def test_plate_still_moving_at_the_end_of_cycle_two_counts():
+    # ck falls 2.225 ns after the edge, and the plate stays within LSB/8 of its level there
+    # from 1.0 + 0.5 ln(1 / (e^-2.43 + LSB/8 / 0.1)) = 2.063 ns
+    items = record.conversions(plated(late_plate=True), VDD, 3, 16)
+    for item in items:
+        assert item.settled - item.edge == pytest.approx(2.063e-9, abs=5e-12)
+
+
 def test_short_record_fails():
     vectors, _ = synthetic()
     with pytest.raises(metrics.RecordError):

@@ -56,6 +56,9 @@ def conversions(vectors, vdd, first, count, slices=7, plates=True):
     done_rises = metrics.crossings(time, done, half, rising=True)
     timeout_rises = metrics.crossings(time, raw.voltage(vectors, "xadc.tmo1"), half, rising=True)
     outputs = [np.minimum(raw.voltage(vectors, f"xadc.outp{k}"), raw.voltage(vectors, f"xadc.outn{k}")) for k in range(1, slices + 1)]
+    if plates:
+        cycle_two = metrics.crossings(time, raw.voltage(vectors, "xadc.c2"), half, rising=True)
+        resets = metrics.crossings(time, raw.voltage(vectors, "xadc.ck"), half, rising=False)
     result = []
     for index, (edge, end) in enumerate(zip(edges, ends)):
         inside = done_rises[(done_rises > edge) & (done_rises < end)]
@@ -73,9 +76,14 @@ def conversions(vectors, vdd, first, count, slices=7, plates=True):
                 decisions.append(later[0] if later.size else end)
             last = max(decisions)
 
+        # Settle the plates up to the end of cycle 2
+        # ck falls once cycle 2 has decided, and the comparators' reset kicks the plates, which
+        # no decision of this conversion sees any more.
         settled = edge
         if plates and inside.size >= 1:
-            stop = end - 0.01e-9
+            started = cycle_two[(cycle_two > inside[0]) & (cycle_two < end)]
+            stopped = resets[(resets > started[0]) & (resets < end)] if started.size else resets[:0]
+            stop = (stopped[0] if stopped.size else end) - 0.01e-9
             for name in plate_names(slices):
                 settled = max(settled, metrics.settling_time(time, raw.voltage(vectors, name), inside[0], stop, LSB / 8))
         result.append(Conversion(edge, end, float(differential[index]), int(codes[index]), bool(valid[index]), converted, float(last), float(settled)))

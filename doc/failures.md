@@ -149,3 +149,21 @@ The second is not mended. With the latch fixed, quarter 3 still missed codes 49 
 ## A single-device settling replica did not track the plates better
 
 held rises 253 ps after the last plate has settled at ss_hot and 75 ps before it at ff_cold (dac_settle), because sampclk's settling replica, two series NMOS discharging 44 fF, slows by 1.76 times from tt to ss_hot while the plates slow by about 1.47 times (adc_sine, quarter 0, runs outside CI). One NMOS of 0.75 um or 0.5 um into a larger capacitor was tried in place of the pair, with the capacitor set for tt (dac_settle at the four corners, runs outside CI). The spread between ss_hot and ff_cold grew from 328 ps to 340 to 400 ps, so the pair stays. A replica that tracks the drivers needs their boosted gate drive, which was not tried.
+
+## Wide PMOS fingers conducted like 16 um devices
+
+en_drv rose over 300 ps at ss_hot, and the drivers' rails turned on 0.58 ns after the aperture (dac_settle, ss_hot). In this kit's model a single sg13_lv_pmos finger wider than about 16 um conducts no more than a 16 um finger: at tt a 56 um finger gave 3.2 mA of saturation current and the same width as four fingers gave 8.6 mA, while the current per micrometre is flat up to 14 um a finger (operating-point runs of one device, outside CI). NMOS fingers show no such limit. The driver of en_drv (56 um), the aperture driver (24 um), the bootstrap's pass device (24 um) and the drivers' enable buffer (20 um) now have enough fingers to keep each under 14 um. With the bootstrap's gate pull-down also widened from 5 to 12 um, so that the legs let go sooner, the bottom plates settled 795 ps after the aperture at ss_hot instead of 999 ps, and 587 ps instead of 692 ps at tt (dac_settle, settle_ap_ps). The wider pull-down let the cascode above it see 1.466 V at ss_cold, against 1.445 V before (boot_stress), and 8 um gave 1.463 V, so it stays at 5 um. The boot_stress row now holds ss_cold as well as ff_cold, because ss_cold is where that cascode is stressed most.
+
+A settling replica of an rppd into cap_cmim behind an eighth-size copy of the enable buffer was tried in place of the two series NMOS, so that held would follow the plates' settling through the references more closely. Its delay spread more over the corners than the plates' (ss_cold to ff_cold 2.2 times, against 1.44 for the plates), because the detector's trip point on the exponential ramp moves with the threshold voltage, so it was not taken (dac_settle at the four corners, outside CI).
+
+## The drivers' on devices loaded the input more than the units
+
+In quarters 1 and 3 of adc_sine at tt the codes near full scale came out 1 to 2 LSB toward mid-scale, and the bottom plates stood 20 to 37 mV short of the source at the aperture (runs outside CI, plates read at the aperture). The input pins lagged the source by about 410 ps, which behind 100 ohm is 4.1 pF a side, while the units are 1.43 pF. In track each plate's data device for its preset bit is on with its rail's enable off, so the plate carries that device's channel (about 4 fF a unit for the 2 um PMOS), its junctions and, through it, the floating rail with every other data device's source.
+
+A driver with its own PMOS to refp and NMOS to refn on every plate, both off in track (the PMOS gate a NAND of the bit and en_drv, the NMOS gate the inverse of the other plate's NAND), took the lag of the sample behind the source (sample_delay, tau_ps) from 393 to 270 ps at tt, the plates' settling from 413 to 256 ps at tt and from 517 to 374 ps at ss_hot after en_drv (dac_settle), and the reference's energy from 2.28 to 1.09 pJ a conversion. It was not taken, because it has 20 devices a group instead of 8, which raised the converter from 1100 to 1744 MOSFETs and one adc_sine quarter at tt from 328 to 546 seconds (runs outside CI), far beyond what the CI budget can carry. Its first form, with NOR gates on the NMOS, also showed how slow a series PMOS is in this kit at ss (690 ps of settling at ss_hot).
+
+The drivers keep their rails, with the data devices cut from 2.0 and 1.2 um a unit to 0.8 and 0.4 um and the rails from 60 and 36 um to 40 and 24 um. With less junction and channel on every plate and less charge drawn through the references, the lag is 310 ps at tt, the plates settle 347 ps after en_drv at tt and 490 ps at ss_hot, and the reference takes 1.52 pJ and the drivers 3.22 pJ a conversion instead of 2.28 and 4.16 pJ (dac_settle, sample_delay, runs outside CI).
+
+## The margin counted the kick of the comparators' reset
+
+With cycle 2 ending earlier at ss_cold, the first sample of adc_sine quarter 0 gave a timing margin of 0.02 ns while its last decision came 0.8 ns before the track edge (a run outside CI). ck falls at done of cycle 2, and the seven comparators' reset then kicks every bottom plate by up to 10 mV through the units, after every decision of that conversion has been made. The record reader looked for the plates' settling up to the track edge, so it counted that kick as settling. It now stops at the fall of ck that ends cycle 2 (or at the track edge when cycle 2 is forced there), and its tests include a kick after that edge, which must not count, and a plate still moving at that edge, which must.
