@@ -27,19 +27,19 @@ The rows are the specification's, and every figure is the worst of the bench's r
 |---|---|---|---|---|---|---|
 | function_typical_missing (adc_ramp) | 0 missing codes | 0 | | | | met |
 | function_typical_monotonic (adc_ramp) | 0 reversals | 0 | | | | met |
-| code_error (adc_sine) | at most 1 LSB | 2 | 6 | 7 | 2 | open |
-| function_corners (adc_sine) | 16 a quarter | 16 | 1 | 12 | 16 | open |
-| timing_margin (adc_sine, schematic) | at least 0.6 ns | 0.70 | 0.02 | 0 | 1.60 | open |
-| power (adc_sine) | at most 3 mW | 3.37 | | | | open |
+| code_error (adc_sine) | at most 1 LSB | 2 | 4 | 5 | 1 | open |
+| function_corners (adc_sine) | 16 a quarter | 16 | 15 | 16 | 16 | open |
+| timing_margin (adc_sine, schematic) | at least 0.6 ns | 1.58 | 0.10 | 0.32 | 2.14 | open |
+| power (adc_sine) | at most 3 mW | 2.93 | | | | met |
 | offset_sigma (cmp_offset, 40 samples) | at most 5 mV | 3.79 | | | | met |
-| supply_ripple (adc_ripple) | at most 1 LSB | 0 | 1 | 0 | 0 | met |
+| supply_ripple (adc_ripple) | at most 1 LSB | 0 | 0 | 0 | 0 | met |
 | offset of the extracted slice (slice_offset, 40 samples) | at most 5 mV | 3.80 | | | | met |
 | model_sndr, model_agreement | 34 dB, 1.5 dB | | | | | not built |
 | logic_bench, logic flow rows | | | | | | not built |
 
-The figures are from `.ci/run` of 2026-12-21 on a clean clone of revision bee8264 (`signoff run signoff/ennsar3b.toml` and `signoff run signoff/slice.toml`). Both cycles fit the window at tt and ff_cold. At ss_hot and ss_cold the last decision of cycle 2 comes right at the track edge, so some fine comparators are still undecided there and are forced, which reads up to 7 LSB high. At tt the input settles to only about 2 % in the track phase, so the near-Nyquist swings read up to 2 LSB toward the previous sample, and at ff_cold the aperture replica leads the input by about 130 ps.
+The figures are from `.ci/run` of 2026-12-21 on a clean clone of revision 95646a8 (`signoff run signoff/ennsar3b.toml` and `signoff run signoff/slice.toml`). Both cycles fit the window at every corner, but at the slow corners the last decision of cycle 2 comes only 0.1 to 0.5 ns before the track edge, and once in the 64 samples at ss_hot a fine comparator is still undecided there and is forced. The code error is now set by the sample itself. The input settles with a lag of about 310 ps at tt (sample_delay), while the aperture replica, which is mostly gate delay, opens the top plates about 80 ps later than that at tt and 240 to 340 ps later at the slow corners, so near the zero crossings the codes read up to 2 LSB late at tt and 4 to 5 LSB at ss.
 
-The SNDR of the 64-sample sine record, taken from the four adc_sine quarters of the same run by `benches/sine_record.py`, the last step of `make sine`, is 35.2 dB at tt, 33.6 dB at ss_hot, 31.6 dB at ss_cold and 36.4 dB at ff_cold. The block benches' own rows and their figures are in `signoff/pending` where they are not met, and the crossings of the specification's ranges are in `doc/crossings.md`.
+The SNDR of the 64-sample sine record, taken from the four adc_sine quarters of the same run by `benches/sine_record.py`, the last step of `make sine`, is 35.0 dB at tt, 36.9 dB at ss_hot, 35.2 dB at ss_cold and 35.6 dB at ff_cold. The block benches' own rows and their figures are in `signoff/pending` where they are not met, and the crossings of the specification's ranges are in `doc/crossings.md`. Those crossings were run on revision bee8264 and have not been repeated since the drivers, sampclk and the bootstrap changed in revision 95646a8.
 
 ![Codes of the 64-sample sine record against the input at the sampling edge, tt](doc/plots/sine_codes_tt.png)
 
@@ -48,13 +48,13 @@ The SNDR of the 64-sample sine record, taken from the four adc_sine quarters of 
 | block | energy per conversion at tt | power at 150 MS/s | bench |
 |---|---|---|---|
 | seven comparators, two decisions each | 4.78 pJ | 0.72 mW | cmp_delay |
-| sampclk | 4.66 pJ | 0.70 mW | sample_delay |
-| seven DAC drivers | 4.19 pJ | 0.63 mW | sample_delay |
+| sampclk | 4.56 pJ | 0.68 mW | sample_delay |
 | ready detector and clkgen | 3.27 pJ | 0.49 mW | ready_delay |
-| references, with the vcm divider | 2.27 pJ | 0.34 mW | sample_delay |
-| two bootstraps | 1.89 pJ | 0.28 mW | sample_delay |
+| seven DAC drivers | 3.23 pJ | 0.48 mW | sample_delay |
+| two bootstraps | 1.88 pJ | 0.28 mW | sample_delay |
+| references, with the vcm divider | 1.51 pJ | 0.23 mW | sample_delay |
 
-The shares are from the block benches at tt in the same run. They add up to 3.16 mW, against 3.37 mW that adc_sine measures at tt. The difference is the loads that the block benches do not carry.
+The shares are from the block benches at tt in the same run. They add up to 2.88 mW, against 2.93 mW that adc_sine measures at tt. The difference is the loads that the block benches do not carry.
 
 ### The drawn slice
 
@@ -121,7 +121,7 @@ make test
 
 ## Simulation time
 
-`.ci/run` on a clean clone with an empty HOME, which installs the packages, builds the logic and the layout, runs `make test` and prints `signoff/pending`, took 26.4 minutes of wall time and 196 CPU-minutes on eight cores (2026-12-21, revision c642c98), and ended in SIGNOFF OPEN for both configurations with exit status 0. The converter has about 1000 MOSFETs and 900 capacitor units. The CPU time of each bench class in that run, one thread a run:
+`.ci/run` on a clean clone with an empty HOME, which installs the packages, builds the logic and the layout, runs `make test` and prints `signoff/pending`, took 192 CPU-minutes and 37.4 minutes of wall time on eight cores (2026-12-21, revision 95646a8), and ended in SIGNOFF OPEN for both configurations with exit status 0. Two other simulation jobs shared the eight cores during that run, so its wall time, and the wall time of each of its runs (8.8 to 10.7 minutes for an adc_sine quarter), measure that sharing more than the work. The converter has about 1100 MOSFETs and 900 capacitor units, as in revision c642c98, whose run had the machine to itself and took 196 CPU-minutes and 26.4 minutes. The CPU time of each bench class in that run, one thread a run:
 
 | bench | runs | CPU-minutes a run | CPU-minutes |
 |---|---|---|---|

@@ -106,7 +106,7 @@ A copy of the converter top with every block's vdd and reference pins on their o
 
 The first `.ci/run` of the revised design on a clean clone took 220 CPU-minutes and 31.9 minutes of wall time on eight cores, with about 186 of them in the 24 converter runs (8 to 10 minutes each), and it stopped before the slice's own configuration because the planted offset fault no longer applied to the redesigned comparator. The converter benches now run with a relative tolerance of 2e-3, which took one quarter at tt from 395 to 296 CPU-seconds. Against the run at 1e-3, 25 of the 28 converter runs gave the same codes, one sample each of an adc_sine quarter at tt and at ff_cold moved by one code with its input within 0.2 LSB of a threshold, three forced conversions at ss_cold changed, no row's figure changed, and the smallest margin at tt moved from 0.435 to 0.393 ns. The offset benches gave every transient a 10 ps largest step in place of their 5 ps print step and search the flip point in 10 steps of 12 (80 mV wide, so the last step is 0.08 mV), which takes a sample from 15 to 4.7 CPU-seconds and moved eight samples by at most 0.07 mV. The fault patch was drawn again for the new pair. The next `.ci/run` took 199 CPU-minutes and 26.5 minutes of wall time, and passed. Two later runs of the same benches took 185 and 205 CPU-minutes, so the saving is not enough: the budget of 200 CPU-minutes is still missed in some runs, and the converter benches need a further cut (for example one reset period less at the start of each run, about 5 %).
 
-The revision with the slice's schematic in the converter, the faster comparator and the revised ready detector and clkgen took 205 CPU-minutes in `.ci/run` on a clean clone (revision bee8264, 27.2 minutes of wall time), 102 of them in the 16 adc_sine quarters. The ripple bench was first cut from five quiet conversions to two, which leaves its fifteen conversions under one ripple period. The trapezoidal rule in place of gear took one adc_sine quarter at tt from 330 to 231 CPU-seconds, with two codes within a step of a threshold moved by one, the margin moved by 23 ps (0.700 to 0.677 ns) and the power by 0.8 % (3.359 to 3.385 mW). It was not taken, because at ss_hot, where cycle 2 ends right at the track edge, the two quiet conversions of adc_ripple then read 32 and 33, and the bench cannot judge a shift from quiet codes that disagree. A larger trtol with gear changed nothing. The next `.ci/run`, on revision c0fbaf0 with the same circuits and benches, took 162 CPU-minutes and 21.4 minutes, and the one after it, on revision c642c98, 196 CPU-minutes and 26.4 minutes, both with the same figures, so the CPU time of the same work varies by up to a quarter from run to run on this machine, and a slow run can still exceed the budget of 200 CPU-minutes. The next cut waits for a cycle 2 that ends clear of the track edge at the slow corners, which would let the converter benches take the trapezoidal rule.
+The revision with the slice's schematic in the converter, the faster comparator and the revised ready detector and clkgen took 205 CPU-minutes in `.ci/run` on a clean clone (revision bee8264, 27.2 minutes of wall time), 102 of them in the 16 adc_sine quarters. The ripple bench was first cut from five quiet conversions to two, which leaves its fifteen conversions under one ripple period. The trapezoidal rule in place of gear took one adc_sine quarter at tt from 330 to 231 CPU-seconds, with two codes within a step of a threshold moved by one, the margin moved by 23 ps (0.700 to 0.677 ns) and the power by 0.8 % (3.359 to 3.385 mW). It was not taken, because at ss_hot, where cycle 2 ends right at the track edge, the two quiet conversions of adc_ripple then read 32 and 33, and the bench cannot judge a shift from quiet codes that disagree. A larger trtol with gear changed nothing. The next `.ci/run`, on revision c0fbaf0 with the same circuits and benches, took 162 CPU-minutes and 21.4 minutes, and the one after it, on revision c642c98, 196 CPU-minutes and 26.4 minutes, both with the same figures, so the CPU time of the same work varies by up to a quarter from run to run on this machine, and a slow run can still exceed the budget of 200 CPU-minutes. The next cut waits for a cycle 2 that ends clear of the track edge at the slow corners, which would let the converter benches take the trapezoidal rule. With the wide PMOS fingered, the rule was tried again on quarter 0 of adc_sine (runs outside CI). At tt it gave a margin of 0.747 ns against 0.884 ns with gear and a code error of 2 LSB against 1, and at ss_hot 14 converted samples against 15, changes well beyond a step, so the converter benches keep gear.
 
 ## The first drawn comparator was 65 % slower than its schematic
 
