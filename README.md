@@ -43,6 +43,8 @@ The SNDR of the 64-sample sine record, taken from the four adc_sine quarters of 
 
 ![Codes of the 64-sample sine record against the input at the sampling edge, tt](doc/plots/sine_codes_tt.png)
 
+The plot was written by `make sine` on a fresh clone of revision de25140, which has the circuits of revision 95646a8. That run installed its packages, printed the record with a code error of 2 LSB and an SNDR of 35.01 dB, and took 6.3 minutes of wall time and 23 CPU-minutes.
+
 ### Power by block
 
 | block | energy per conversion at tt | power at 150 MS/s | bench |
