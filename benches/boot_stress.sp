@@ -289,5 +289,10 @@ let phi_delay_ps = (t_phi_rise - t_trk_rise)*1e12
 let boot_on_ps = legs_on_ps - phi_delay_ps
 echo "phi_delay_ps = $&phi_delay_ps"
 echo "boot_on_ps = $&boot_on_ps"
+
+* Take every MOSFET of the bootstraps and sampclk from the simulated netlist
+* The source comes last, because the control file loads as a circuit of its own.
+shell python3 $ROOT/benches/device_stress.py --netlist run.sp --cells bootstrap sampclk --out device_stress.cir
+source device_stress.cir
 .endc
 .end
