@@ -3,8 +3,8 @@
 .subckt bootstrap vin gate phi vdd vss
 
 * Hold phase clock
-xphibp phib phi vdd vdd sg13_lv_pmos w=4u l=0.13u
-xphibn phib phi vss vss sg13_lv_nmos w=2u l=0.13u
+xphibp phib phi vdd vdd sg13_lv_pmos w=6u l=0.13u
+xphibn phib phi vss vss sg13_lv_nmos w=4u l=0.13u
 
 * Bottom-plate ground, delayed on both edges
 * At track entry the ground lets go only once the kick has pulled the pass gate down and the
@@ -36,21 +36,19 @@ xwellhold well gate vdd well sg13_lv_pmos w=0.5u l=0.13u
 xcharge vdd gate top well sg13_lv_pmos w=4u l=0.13u
 xground bottom groundon vss vss sg13_lv_nmos w=20u l=0.13u   ; carries the gate line's charging current at track entry
 
-* Gate pull-down
+* Gate pull-down and precharge
 * The cascode on vdd keeps the lower device below 1.45 V when the gate sits at vin + vdd.
 * It is six times wider than the switch below it, so at hold entry the switch limits the
 * current and the cascode source stays near vdd - Vt until the gate has come down.
 * Its source is held at vdd in track, because leakage would otherwise let it sag well below
 * vdd - Vt and put more than 1.45 V across the cascode at the top of the input range.
+* The same PMOS precharges the gate line through the cascode to vdd - Vt at track entry, so
+* the top plate gives it less charge and drags the grounded bottom plate less far below
+* ground. No device on the gate line has its gate on phi, because phi reaches ground at hold
+* entry while the gate line is still boosted.
 xcascode gate vdd mid vss sg13_lv_nmos w=32u l=0.13u
 xoff mid phib vss vss sg13_lv_nmos w=5u l=0.13u
-xmidhold mid phib vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-
-* Gate line precharge
-* At track entry the gate line is lifted to vdd - Vt straight from vdd, so the top plate
-* gives it less charge and drags the grounded bottom plate less far below ground. Once the
-* gate line is boosted above vdd, this device is off with its gate at vdd.
-xprecharge vdd phi gate vss sg13_lv_nmos w=12u l=0.13u
+xmidhold mid phib vdd vdd sg13_lv_pmos w=12u l=0.13u   ; also the gate line's precharge
 
 * Pass gate control
 * In track the pass PMOS gate follows the bottom plate, so it never sees more than vdd across

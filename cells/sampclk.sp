@@ -51,7 +51,7 @@ xlrd trklat trkq vss vss sg13_lv_nmos w=0.5u l=0.13u
 xlsa trky tdon vdd vdd sg13_lv_pmos w=2u l=0.13u
 xlsb trkq trklat trky vdd sg13_lv_pmos w=2u l=0.13u
 xlsc trkq tdon vss vss sg13_lv_nmos w=2u l=0.13u
-xlsd trkq trklat vss vss sg13_lv_nmos w=0.5u l=0.13u
+xlsd trkq trklat vss vss sg13_lv_nmos w=1u l=0.13u   ; holds trkq while the aperture drops trklat, which kicks it below ground
 xtrkbp trkb trklat vdd vdd sg13_lv_pmos w=10u l=0.13u
 xtrkbn trkb trklat vss vss sg13_lv_nmos w=5u l=0.13u
 xtrkp trk trkb vdd vdd sg13_lv_pmos w=6u l=0.13u
@@ -69,6 +69,7 @@ xdly1p dly1 trkb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xdly1n dly1 trkb vss vss sg13_lv_nmos w=0.3u l=0.13u
 xdly2p dly2 dly1 vdd vdd sg13_lv_pmos w=2u l=0.13u
 xdly2n dly2 dly1 vss vss sg13_lv_nmos w=1.2u l=0.13u
+xcdly2 dly2 vss cap_cmim w=5.1u l=5.1u   ; 40 fF against the kick through xcbn's gate when ap drops cboost
 xcbp cboost dly2 vdd vdd sg13_lv_pmos w=4u l=0.13u
 xcbn cboost dly2 vss vss sg13_lv_nmos w=40u l=0.13u   ; holds the capacitor bottom near vss while phi_top draws its charge
 xcbfast cboost ap vss vss sg13_lv_nmos w=16u l=0.13u

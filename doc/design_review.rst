@@ -216,3 +216,9 @@ then run on the shortest bench that could show it.
      - The booster is charged from vdd. Every converter bench starts from the steady track state,
        and ``vcm_steady`` runs the divider, sampclk and seven slices for 24 periods.
      - vcm_steady at tt and ss_cold.
+   * - 24
+     - At hold entry the precharge held the boosted gate line against its grounded gate
+       (1.97 V, ff_cold), missed by the listed pairs.
+     - serious
+     - No gate line device is gated by phi.
+     - device_stress (``boot_stress``), all bootstrap and sampclk MOSFETs, four corners.
