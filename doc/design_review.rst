@@ -222,3 +222,9 @@ then run on the shortest bench that could show it.
      - serious
      - No gate line device is gated by phi.
      - device_stress (``boot_stress``), all bootstrap and sampclk MOSFETs, four corners.
+   * - 25
+     - After a supply ramp, valid rose while vcm was still settling, and codes with valid high
+       read several LSB off.
+     - serious
+     - None yet. The ports table states it.
+     - A power-up run at ss_cold outside CI, listed in ``signoff/pending``.

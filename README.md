@@ -21,7 +21,7 @@ Every comparator has its own differential capacitor DAC, which samples the input
 
 ## Results
 
-The rows are the specification's, and every figure is the worst of the bench's runs at that corner. The converter and block figures come from a transistor-level simulation of the schematic with estimated wire loads. The drawn slice has its own configuration, `signoff/slice.toml`, which checks its DRC, LVS, decision time and offset on the extracted netlist. The converter benches do not use the extracted slice yet, because with it the staircase misses codes (see `signoff/pending`). A row marked open is listed in `signoff/pending` with its reason.
+The rows are the specification's, and every figure is the worst of the bench's runs at that corner. The converter and block figures come from a transistor-level simulation of the schematic with estimated wire loads. The drawn slice has its own configuration, `signoff/slice.toml`, which checks its DRC, LVS, decision time and offset on the extracted netlist. The converter benches do not use the extracted slice yet. Whole-converter runs on the sine record with the drawn slice extracted, made outside CI, fail more rows than the schematic: the power at tt is over 3 mW, and at ss_hot and ss_cold cycle 2 is still undecided at the track edge in some conversions, so timing_margin and function_corners fail at both slow corners (see `signoff/pending`). A row marked open is listed in `signoff/pending` with its reason.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | state |
 |---|---|---|---|---|---|---|
@@ -30,14 +30,14 @@ The rows are the specification's, and every figure is the worst of the bench's r
 | code_error (adc_sine) | at most 1 LSB | 2 | 4 | 5 | 1 | open |
 | function_corners (adc_sine) | 16 a quarter | 16 | 15 | 16 | 16 | open |
 | timing_margin (adc_sine, schematic) | at least 0.6 ns | 1.58 | 0.10 | 0.32 | 2.14 | open |
-| power (adc_sine) | at most 3 mW | 2.93 | | | | met |
+| power (adc_sine) | at most 3 mW | 2.93 | | | | met on the schematic, fails with the drawn slice |
 | offset_sigma (cmp_offset, 40 samples) | at most 5 mV | 3.79 | | | | met |
 | supply_ripple (adc_ripple) | at most 1 LSB | 0 | 0 | 0 | 0 | met |
 | offset of the extracted slice (slice_offset, 40 samples) | at most 5 mV | 3.80 | | | | met |
 | model_sndr, model_agreement | 34 dB, 1.5 dB | | | | | not built |
 | logic_bench, logic flow rows | | | | | | not built |
 
-The figures are from `.ci/run` of 2026-12-21 on a clean clone of revision 95646a8 (`signoff run signoff/ennsar3b.toml` and `signoff run signoff/slice.toml`). Both cycles fit the window at every corner, but at the slow corners the last decision of cycle 2 comes only 0.1 to 0.5 ns before the track edge, and once in the 64 samples at ss_hot a fine comparator is still undecided there and is forced. The code error is now set by the sample itself. The input settles with a lag of about 310 ps at tt (sample_delay), while the aperture replica, which is mostly gate delay, opens the top plates about 80 ps later than that at tt and 240 to 340 ps later at the slow corners, so near the zero crossings the codes read up to 2 LSB late at tt and 4 to 5 LSB at ss.
+The figures are from `.ci/run` of 2026-12-21 on a clean clone of revision 95646a8 (`signoff run signoff/ennsar3b.toml` and `signoff run signoff/slice.toml`). On the slice's schematic both cycles fit the window at every corner, but at the slow corners the last decision of cycle 2 comes only 0.1 to 0.5 ns before the track edge, and once in the 64 samples at ss_hot a fine comparator is still undecided there and is forced. With the drawn slice extracted, cycle 2 is still undecided at the track edge in many conversions at ss_hot and in a few at ss_cold, so timing_margin and function_corners fail at both slow corners. With slow transistors at 1.08 V and 105 C and the fast passives, the converter with the drawn slice no longer converts by itself, because cycle 2 is undecided at the track edge in every conversion and is forced (`doc/crossings.md`). The code error is now set by the sample itself. The input settles with a lag of about 310 ps at tt (sample_delay), while the aperture replica, which is mostly gate delay, opens the top plates about 80 ps later than that at tt and 240 to 340 ps later at the slow corners, so near the zero crossings the codes read up to 2 LSB late at tt and 4 to 5 LSB at ss.
 
 The SNDR of the 64-sample sine record, taken from the four adc_sine quarters of the same run by `benches/sine_record.py`, the last step of `make sine`, is 35.0 dB at tt, 36.9 dB at ss_hot, 35.2 dB at ss_cold and 35.6 dB at ff_cold. The block benches' own rows and their figures are in `signoff/pending` where they are not met, and the crossings of the specification's ranges are in `doc/crossings.md`. Those crossings were run on revision bee8264 and have not been repeated since the drivers, sampclk and the bootstrap changed in revision 95646a8.
 
@@ -56,7 +56,7 @@ The plot was written by `make sine` on a fresh clone of revision de25140, which 
 | two bootstraps | 1.88 pJ | 0.28 mW | sample_delay |
 | references, with the vcm divider | 1.51 pJ | 0.23 mW | sample_delay |
 
-The shares are from the block benches at tt in the same run. They add up to 2.88 mW, against 2.93 mW that adc_sine measures at tt. The difference is the loads that the block benches do not carry.
+The shares are from the block benches at tt in the same run. They add up to 2.88 mW, against 2.93 mW that adc_sine measures at tt. The difference is the loads that the block benches do not carry. With the drawn slice extracted, the bottom-plate wiring and the coupling between plates draw more current from refp, the wiring adds to the vdd current, and the converter is over the 3 mW row at tt (runs outside CI).
 
 ### The drawn slice
 
@@ -105,7 +105,7 @@ make test
 | clk | in | 0 to vdd, 150 MHz, 50 % duty | the rising edge samples; the conversion window ends and track starts about 1.0 ns after the falling edge |
 | rst_n | in | logic | reset, released at an internal track edge through two flops |
 | code0 to code5 | out | logic | offset binary, clamp(floor(Vd / 25 mV) + 32, 0, 63) of the sample taken one rising edge earlier |
-| valid | out | logic | high once the code holds a conversion that started from a full track |
+| valid | out | logic | high once the code holds a conversion that started from a full track; after power-up it can rise while vcm is still settling through its divider, so the first codes with valid high can be several LSB off |
 | vdd, vss | supply | 1.08 to 1.32 V | one supply for analog and logic |
 
 ## Layout of the repository

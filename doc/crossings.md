@@ -32,4 +32,8 @@ The corners of the sign-off pair slow transistors with the slow passives and fas
 | ready_delay c2_replica_ps | | 628 | 511 | 541 | 450 |
 | vcm_steady vcm_shift_mv | -10 to 10 | -0.9 | -1.2 | -1.2 | -0.6 |
 
-No block stops working at a crossing. The aperture error moves with the passives as well as with the gates (from -62 ps with the fast passives to +15 ps with the slow ones at tt), and reaches 136 ps at ss_cold_bcs, the same failure that the sign-off corners show and that stands open in `signoff/pending`. The sampler's stress on the listed pairs stays under 1.45 V at every crossing, and no MOSFET of the bootstraps and sampclk sees more than 1.412 V on any of its gate-source, gate-drain and drain-source pairs. Every other miss here repeats a miss of the sign-off corners, and no case needed a row of its own.
+No block stops working at a crossing on these block benches, which simulate the schematic. The aperture error moves with the passives as well as with the gates (from -62 ps with the fast passives to +15 ps with the slow ones at tt), and reaches 136 ps at ss_cold_bcs, the same failure that the sign-off corners show and that stands open in `signoff/pending`. The sampler's stress on the listed pairs stays under 1.45 V at every crossing, and no MOSFET of the bootstraps and sampclk sees more than 1.412 V on any of its gate-source, gate-drain and drain-source pairs. Every other miss here repeats a miss of the sign-off corners, and no case needed a row of its own.
+
+## The converter with the drawn slice
+
+The whole converter with the drawn slice extracted does stop converting by itself at the crossing of slow transistors at 1.08 V and 105 C with the fast passives (res and cap bcs). On the sine record, cycle 2 is still undecided at the track edge in every conversion there and is forced, so the codes are wrong by several LSB, while the slice's schematic ends cycle 2 just before the track edge at the same crossing. These are whole-converter runs outside CI, and the case is listed in `signoff/pending` as crossing-ss-hot-bcs.

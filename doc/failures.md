@@ -144,7 +144,7 @@ With the drawn slice extracted in every converter bench, adc_ramp at tt missed o
 
 The first was a race between dec and done. The decision latch was a NAND pair, so dec fell only after decb had risen, two stages after outp, and with the drawn wiring dec crossed half the supply about 0.19 ns after outp, together with done. The coarse register then took a stale 1 from a comparator that had decided 0 with 1.5 LSB of input (code 38 read as 40). Each side of the latch now also has a direct pull-down from the node ahead of the opposite output (yb for dec, ya for decb), so dec follows outp within 36 ps at tt (cmp_delay, tclear). The layout script draws the two devices in the middle comparator row, with each pull-down beside the output stage that drives its gate. The slice's 1 mV decision became 31 ps slower at tt (529 ps against 498 ps, slice_decision).
 
-The second is not mended. With the latch fixed, quarter 3 still missed codes 49 and 56: in cycle 2 a fine comparator whose top plates stood 5 to 8 mV on the correct side at the clock edge (about half an LSB at the top plates, which carry 17.6 mV a code) resolved the wrong way, in four of eleven such cases, all with the coarse word at 6 or 7. The same slice decides on its own bench with 0.2 mV of systematic offset (slice_decision, also with a 300 ps clock edge). A slice made of the extracted DAC array with the comparator's schematic converted quarter 3 without a miss, and so did the slice's schematic. Setting every pair of mirrored coupling capacitances of the extracted slice to their mean did not help (two misses), ideal references left one miss, and 20 pF on each reference pin gave four. The drawn comparator therefore loses a few millivolts of decision margin in the converter, through its slower regeneration while the other six comparators resolve, and the attenuation of the top plates by their extracted wiring (about 58 fF each, 20 fF of it between the two) leaves too little margin for mid-code inputs. The converter benches simulate the slice's schematic again, the drawn slice keeps its own configuration (DRC, LVS, decision time and offset on the extracted netlist), and the extracted converter stays open in `signoff/pending`.
+The second was not mended on that revision. With the latch fixed, quarter 3 still missed codes 49 and 56: in cycle 2 a fine comparator whose top plates stood 5 to 8 mV on the correct side at the clock edge (about half an LSB at the top plates, which carry 17.6 mV a code) resolved the wrong way, in four of eleven such cases, all with the coarse word at 6 or 7. The same slice decides on its own bench with 0.2 mV of systematic offset (slice_decision, also with a 300 ps clock edge). A slice made of the extracted DAC array with the comparator's schematic converted quarter 3 without a miss, and so did the slice's schematic. Setting every pair of mirrored coupling capacitances of the extracted slice to their mean did not help (two misses), ideal references left one miss, and 20 pF on each reference pin gave four. The drawn comparator therefore loses a few millivolts of decision margin in the converter, through its slower regeneration while the other six comparators resolve, and the attenuation of the top plates by their extracted wiring (about 58 fF each, 20 fF of it between the two) leaves too little margin for mid-code inputs. The converter benches simulate the slice's schematic again, and the drawn slice keeps its own configuration (DRC, LVS, decision time and offset on the extracted netlist). These misses were seen before the drivers changed in revision 95646a8, and the staircase with the drawn slice has not been run in CI since, so they are no longer given as the reason the extracted converter stays open.
 
 ## A single-device settling replica did not track the plates better
 
@@ -173,3 +173,11 @@ With cycle 2 ending earlier at ss_cold, the first sample of adc_sine quarter 0 g
 The gate line precharge was an NMOS from vdd with its gate on phi. At hold entry phi reaches ground at once, while the gate line comes down only after phib has risen and the cascode has discharged it, so for 70 to 130 ps of every conversion that device held the boosted gate line against a grounded gate. boot_stress did not see it, because it took its stress from a hand-written list of node pairs. Read from the netlist, every MOSFET of the bootstraps and sampclk gave 1.93, 1.86, 1.87 and 1.97 V at tt, ss_hot, ss_cold and ff_cold, against the kit's 1.6 V (signoff sim of boot_stress, runs outside CI). sampclk reached 1.62 V at ff_cold in two places: ap's pull of cboost coupled dly2 0.29 V below ground through the gate of xcbn, and the aperture's fall of trklat coupled trkq 0.3 V below ground through the set PMOS.
 
 Three cures of the precharge were run at the four corners. A cascode on vdd in series with the precharge (24 um each) met 1.6 V, but the legs turned on in 304 ps at ff_cold, against the 300 ps row that holds there. The precharge with its gate on the cascode's source met it with 290 ps. The design now has no precharge device: the PMOS that holds the cascode's source at vdd in track is 12 um instead of 0.5 um and precharges the gate line through the cascode, and the legs turn on in 274 ps at ff_cold. In sampclk, a wider xdly2n (2 and 4 um) held dly2 but turned xcbn off before phi_top had drawn its charge at track entry, so cboost fell 0.26 V below ground and the booster's stress reached 1.51 to 1.55 V at ff_cold. A 40 fF cap_cmim on dly2 holds it instead and delays cboost's rise. Narrower set PMOS in the track latch (1 um) cured trkq but took the conversion window to 4.203 ns at ff_cold, so xlsd, which holds trkq low, went from 0.5 to 1 um instead. The largest voltage is now 1.41, 1.37, 1.44 and 1.54 V at the four corners (boot_stress), at most 1.41 V at the four crossings of `make crossings`, and 1.53 V with fast transistors at 1.32 V and 105 C and the slow passives (runs outside CI).
+
+## The drawn slice takes the converter over the power row and out of the window at the slow corners
+
+Whole-converter runs on the sine record with the drawn slice extracted (outside CI, on the drivers of revision 95646a8) fail rows that the slice's schematic meets. At tt the power is over 3 mW, because the bottom-plate wiring and the coupling between plates draw more current from refp and the wiring adds to the vdd current. At ss_hot and ss_cold cycle 2 is still undecided at the track edge in some conversions and is forced, so timing_margin and function_corners fail at both slow corners, and with slow transistors at 1.08 V and 105 C and the fast passives it is undecided in every conversion. The drawn comparator decides 1 mV about 10 % slower than its schematic (slice_decision against cmp_delay in the CI run of revision 95646a8), while cycle 2 on the schematic already ends within 0.1 to 0.5 ns of the track edge at the slow corners. Those slower decisions are the likely cause, which no run has yet separated from the plates' wiring. Nothing is mended yet. The converter benches keep the slice's schematic, and the extracted converter stays open in `signoff/pending` with these two reasons.
+
+## valid rose before vcm had settled after power-up
+
+After a supply ramp at ss_cold, with the references, input and clock rising with the supply and rst_n released shortly after it (a run outside CI), valid rose on the third conversion while vcm was still rising through its divider and 2 pF decoupling capacitor. The comparators' common mode was then far below its level, every fine comparator was forced, and the first codes with valid high were several LSB off. valid waits only for a conversion that started from a full track, not for vcm. Nothing is mended yet. The ports table says so, and the defect is listed in `signoff/pending`.
