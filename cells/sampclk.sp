@@ -65,11 +65,15 @@ xtrkn trk trkb vss vss sg13_lv_nmos w=3u l=0.13u
 * within a threshold and the pass gate stays low. ap pulls it down directly, so the
 * capacitor helps the aperture edge and the pass gate never sees a boosted drain against
 * a grounded gate.
+* That pull kicks dly2 below ground through xcbn's gate, so dly2 has a second pull-down
+* that acts only from ap to the fall of trk. Widening xdly2n or loading dly2 instead
+* moves cboost's rise at track entry.
 xdly1p dly1 trkb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xdly1n dly1 trkb vss vss sg13_lv_nmos w=0.3u l=0.13u
 xdly2p dly2 dly1 vdd vdd sg13_lv_pmos w=2u l=0.13u
 xdly2n dly2 dly1 vss vss sg13_lv_nmos w=1.2u l=0.13u
-xcdly2 dly2 vss cap_cmim w=5.1u l=5.1u   ; 40 fF against the kick through xcbn's gate when ap drops cboost
+xdly2a dly2 ap dly2k vss sg13_lv_nmos w=1.5u l=0.13u
+xdly2t dly2k trk vss vss sg13_lv_nmos w=1.5u l=0.13u
 xcbp cboost dly2 vdd vdd sg13_lv_pmos w=4u l=0.13u
 xcbn cboost dly2 vss vss sg13_lv_nmos w=40u l=0.13u   ; holds the capacitor bottom near vss while phi_top draws its charge
 xcbfast cboost ap vss vss sg13_lv_nmos w=16u l=0.13u

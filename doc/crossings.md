@@ -1,6 +1,6 @@
 # Block benches at the crossings
 
-The corners of the sign-off pair slow transistors with the slow passives and fast transistors with the fast ones. Each block's shortest bench was also run once at the crossings that the specification's ranges allow, with `make crossings` (the configuration is `benches/crossings.toml`). Every figure below is from that run of 2026-12-21 on revision bee8264, on the schematic with estimated wire loads, except the boot_stress rows. Those are from `signoff sim benches/crossings.toml boot_stress` of 2026-12-22 on the bootstrap without its precharge device and the sampclk with 40 fF on dly2.
+The corners of the sign-off pair slow transistors with the slow passives and fast transistors with the fast ones. Each block's shortest bench was also run once at the crossings that the specification's ranges allow, with `make crossings` (the configuration is `benches/crossings.toml`). Every figure below is from that run of 2026-12-21 on revision bee8264, on the schematic with estimated wire loads, except the boot_stress rows. Those are from `signoff sim benches/crossings.toml boot_stress` of 2026-12-22 on the bootstrap without its precharge device and the sampclk with the second pull-down on dly2.
 
 | crossing | process | supply | temperature | passives (res, cap, hbt) |
 |---|---|---|---|---|
@@ -17,11 +17,11 @@ The corners of the sign-off pair slow transistors with the slow passives and fas
 | sample_delay t_d_ns | about 1.0 | 1.46 | 1.25 | 1.34 | 1.06 |
 | sample_delay window_ns | at least 4.2 | 4.80 | 4.58 | 4.67 | 4.39 |
 | sample_delay track_ns | at least 2.0 | 2.50 | 2.60 | 2.53 | 2.72 |
-| boot_stress stress_v | at most 1.45 | 1.404 | 1.354 | 1.398 | 1.368 |
-| boot_stress device_stress_v | at most 1.6 | 1.404 | 1.298 | 1.411 | 1.412 |
-| boot_stress legs_on_ps | at most 300 | 732 | 432 | 410 | 429 |
-| boot_stress nplus_forward_v | at most 0 | 0.12 | 0.07 | 0.09 | 0.08 |
-| boot_stress well_forward_v | at most 0 | 0.37 | 0.32 | 0.38 | 0.41 |
+| boot_stress stress_v | at most 1.45 | 1.404 | 1.353 | 1.398 | 1.368 |
+| boot_stress device_stress_v | at most 1.6 | 1.404 | 1.298 | 1.409 | 1.411 |
+| boot_stress legs_on_ps | at most 300 | 729 | 430 | 409 | 427 |
+| boot_stress nplus_forward_v | at most 0 | 0.22 | 0.07 | 0.12 | 0.12 |
+| boot_stress well_forward_v | at most 0 | 0.36 | 0.32 | 0.38 | 0.41 |
 | dac_settle settle_ps | at most 100 | 600 | 430 | 454 | 446 |
 | dac_settle settle_bit_ps | at most 300 | 348 | 285 | 310 | 307 |
 | dac_settle held_margin_ps | at least 0 | 238 | 79 | 42 | 8 |
@@ -32,7 +32,7 @@ The corners of the sign-off pair slow transistors with the slow passives and fas
 | ready_delay c2_replica_ps | | 628 | 511 | 541 | 450 |
 | vcm_steady vcm_shift_mv | -10 to 10 | -0.9 | -1.2 | -1.2 | -0.6 |
 
-No block stops working at a crossing on these block benches, which simulate the schematic. The aperture error moves with the passives as well as with the gates (from -62 ps with the fast passives to +15 ps with the slow ones at tt), and reaches 136 ps at ss_cold_bcs, the same failure that the sign-off corners show and that stands open in `signoff/pending`. The sampler's stress on the listed pairs stays under 1.45 V at every crossing, and no MOSFET of the bootstraps and sampclk sees more than 1.412 V on any of its gate-source, gate-drain and drain-source pairs. Every other miss here repeats a miss of the sign-off corners, and no case needed a row of its own.
+No block stops working at a crossing on these block benches, which simulate the schematic. The aperture error moves with the passives as well as with the gates (from -62 ps with the fast passives to +15 ps with the slow ones at tt), and reaches 136 ps at ss_cold_bcs, the same failure that the sign-off corners show and that stands open in `signoff/pending`. The sampler's stress on the listed pairs stays under 1.45 V at every crossing, and no MOSFET of the bootstraps and sampclk sees more than 1.411 V on any of its gate-source, gate-drain and drain-source pairs. Every other miss here repeats a miss of the sign-off corners, and no case needed a row of its own.
 
 ## The converter with the drawn slice
 
