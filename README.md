@@ -28,35 +28,35 @@ The rows are the specification's, and every figure is the worst of the bench's r
 | function_typical_missing (adc_ramp) | 0 missing codes | 0 | | | | met |
 | function_typical_monotonic (adc_ramp) | 0 reversals | 0 | | | | met |
 | code_error (adc_sine) | at most 1 LSB | 2 | 4 | 5 | 1 | open |
-| function_corners (adc_sine) | 16 a quarter | 16 | 15 | 16 | 16 | open |
-| timing_margin (adc_sine, schematic) | at least 0.6 ns | 1.58 | 0.10 | 0.32 | 2.14 | open |
-| power (adc_sine) | at most 3 mW | 2.93 | | | | met on the schematic, fails with the drawn slice |
+| function_corners (adc_sine) | 16 a quarter | 16 | 16 | 16 | 16 | met on the schematic, fails with the drawn slice |
+| timing_margin (adc_sine, schematic) | at least 0.6 ns | 1.60 | 0.39 | 0.40 | 2.14 | open |
+| power (adc_sine) | at most 3 mW | 2.94 | | | | met on the schematic, fails with the drawn slice |
 | offset_sigma (cmp_offset, 40 samples) | at most 5 mV | 3.79 | | | | met |
 | supply_ripple (adc_ripple) | at most 1 LSB | 0 | 0 | 0 | 0 | met |
 | offset of the extracted slice (slice_offset, 40 samples) | at most 5 mV | 3.80 | | | | met |
 | model_sndr, model_agreement | 34 dB, 1.5 dB | | | | | not built |
 | logic_bench, logic flow rows | | | | | | not built |
 
-The figures are from `.ci/run` of 2026-12-21 on a clean clone of revision 95646a8 (`signoff run signoff/ennsar3b.toml` and `signoff run signoff/slice.toml`). On the slice's schematic both cycles fit the window at every corner, but at the slow corners the last decision of cycle 2 comes only 0.1 to 0.5 ns before the track edge, and once in the 64 samples at ss_hot a fine comparator is still undecided there and is forced. With the drawn slice extracted, cycle 2 is still undecided at the track edge in many conversions at ss_hot and in a few at ss_cold, so timing_margin and function_corners fail at both slow corners. With slow transistors at 1.08 V and 105 C and the fast passives, the converter with the drawn slice no longer converts by itself, because cycle 2 is undecided at the track edge in every conversion and is forced (`doc/crossings.md`). The code error is now set by the sample itself. The input settles with a lag of about 310 ps at tt (sample_delay), while the aperture replica, which is mostly gate delay, opens the top plates about 80 ps later than that at tt and 240 to 340 ps later at the slow corners, so near the zero crossings the codes read up to 2 LSB late at tt and 4 to 5 LSB at ss.
+The figures are from `.ci/run` of 2026-12-22 on a clean clone of revision 8bdad70 (`signoff run signoff/ennsar3b.toml` and `signoff run signoff/slice.toml`). On the slice's schematic both cycles fit the window at every corner and every conversion finishes by itself, but at the slow corners the last decision of cycle 2 and its settling end only 0.39 ns (ss_hot) and 0.40 ns (ss_cold) before the track edge in the worst sample. With the drawn slice extracted, cycle 2 is still undecided at the track edge in many conversions at ss_hot and in a few at ss_cold, so timing_margin and function_corners fail at both slow corners. With slow transistors at 1.08 V and 105 C and the fast passives, the converter with the drawn slice no longer converts by itself, because cycle 2 is undecided at the track edge in every conversion and is forced (`doc/crossings.md`). The code error is now set by the sample itself. The input settles with a lag of about 310 ps at tt (sample_delay), while the aperture replica, which is mostly gate delay, opens the top plates about 80 ps later than that at tt and 240 to 340 ps later at the slow corners, so near the zero crossings the codes read up to 2 LSB late at tt and 4 to 5 LSB at ss.
 
-The SNDR of the 64-sample sine record, taken from the four adc_sine quarters of the same run by `benches/sine_record.py`, the last step of `make sine`, is 35.0 dB at tt, 36.9 dB at ss_hot, 35.2 dB at ss_cold and 35.6 dB at ff_cold. The block benches' own rows and their figures are in `signoff/pending` where they are not met, and the crossings of the specification's ranges are in `doc/crossings.md`. Those crossings were run on revision bee8264 and have not been repeated since the drivers, sampclk and the bootstrap changed in revision 95646a8.
+The SNDR of the 64-sample sine record, taken from the four adc_sine quarters of the same run by `benches/sine_record.py`, the last step of `make sine`, is 35.2 dB at tt, 36.9 dB at ss_hot, 34.9 dB at ss_cold and 36.0 dB at ff_cold. The block benches' own rows and their figures are in `signoff/pending` where they are not met, and the crossings of the specification's ranges are in `doc/crossings.md`. Those crossings were run on revision bee8264. Since then only boot_stress has been run again there, on the present bootstrap and sampclk. No MOSFET of the bootstraps and sampclk sees more than 1.54 V between any two of its gate, drain and source, against the kit's 1.6 V (device_stress in boot_stress, at ff_cold, with the input at 0.9 V overrange).
 
 ![Codes of the 64-sample sine record against the input at the sampling edge, tt](doc/plots/sine_codes_tt.png)
 
-The plot was written by `make sine` on a fresh clone of revision de25140, which has the circuits of revision 95646a8. That run installed its packages, printed the record with a code error of 2 LSB and an SNDR of 35.01 dB, and took 6.3 minutes of wall time and 23 CPU-minutes.
+The plot was written by `make sine` on a fresh clone of revision 8bdad70 with an empty HOME. That run installed its packages, printed the record with a code error of 2 LSB and an SNDR of 35.19 dB, and took 3.6 minutes of wall time and 13.5 CPU-minutes.
 
 ### Power by block
 
 | block | energy per conversion at tt | power at 150 MS/s | bench |
 |---|---|---|---|
 | seven comparators, two decisions each | 4.78 pJ | 0.72 mW | cmp_delay |
-| sampclk | 4.56 pJ | 0.68 mW | sample_delay |
+| sampclk | 4.59 pJ | 0.69 mW | sample_delay |
 | ready detector and clkgen | 3.27 pJ | 0.49 mW | ready_delay |
-| seven DAC drivers | 3.23 pJ | 0.48 mW | sample_delay |
-| two bootstraps | 1.88 pJ | 0.28 mW | sample_delay |
+| seven DAC drivers | 3.22 pJ | 0.48 mW | sample_delay |
+| two bootstraps | 1.93 pJ | 0.29 mW | sample_delay |
 | references, with the vcm divider | 1.51 pJ | 0.23 mW | sample_delay |
 
-The shares are from the block benches at tt in the same run. They add up to 2.88 mW, against 2.93 mW that adc_sine measures at tt. The difference is the loads that the block benches do not carry. With the drawn slice extracted, the bottom-plate wiring and the coupling between plates draw more current from refp, the wiring adds to the vdd current, and the converter is over the 3 mW row at tt (runs outside CI).
+The shares are from the block benches at tt in the same run. They add up to 2.90 mW, against 2.94 mW that adc_sine measures at tt. The difference is the loads that the block benches do not carry. With the drawn slice extracted, the bottom-plate wiring and the coupling between plates draw more current from refp, the wiring adds to the vdd current, and the converter is over the 3 mW row at tt (runs outside CI).
 
 ### The drawn slice
 
@@ -72,7 +72,7 @@ You need the tools listed below, with the IHP SG13G2 kit under `$PDK_ROOT`. The 
 make sine
 ```
 
-It installs the Python packages it needs, builds the logic and the benches' initial state, and runs the four adc_sine quarters side by side, about 6 CPU-minutes each. It prints the record even when a row is missed, and fails only when a run fails. `make sine CORNER=ss_hot` runs another corner.
+It installs the Python packages it needs, builds the logic and the benches' initial state, and runs the four adc_sine quarters side by side, about 3 CPU-minutes each on this machine. It prints the record even when a row is missed, and fails only when a run fails. `make sine CORNER=ss_hot` runs another corner.
 
 All tests, which are the measurement tests, the logic testbench and reset test, and `signoff run` on every configuration in `signoff/`, run with
 
@@ -116,24 +116,24 @@ make test
 | `layout/` | the slice layout script |
 | `rtl/` | `sar_ctrl.sv` and its ngspice d_cosim wrapper |
 | `benches/` | ngspice decks, and the scripts that turn their records into figures |
-| `python/ennsar3b/` | the measurements: ideal quantizer, code error, SNDR, staircase, ripple, margin, power |
+| `python/ennsar3b/` | the measurements: ideal quantizer, code error, SNDR, staircase, ripple, margin, power, and the device stress read from a netlist |
 | `tests/` | measurement tests, the logic testbench and planted faults |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
 | `doc/` | the design review, the design failures and plots |
 
 ## Simulation time
 
-`.ci/run` on a clean clone with an empty HOME, which installs the packages, builds the logic and the layout, runs `make test` and prints `signoff/pending`, took 192 CPU-minutes and 37.4 minutes of wall time on eight cores (2026-12-21, revision 95646a8), and ended in SIGNOFF OPEN for both configurations with exit status 0. Two other simulation jobs shared the eight cores during that run, so its wall time, and the wall time of each of its runs (8.8 to 10.7 minutes for an adc_sine quarter), measure that sharing more than the work. The converter has about 1100 MOSFETs and 900 capacitor units, as in revision c642c98, whose run had the machine to itself and took 196 CPU-minutes and 26.4 minutes. The CPU time of each bench class in that run, one thread a run:
+`.ci/run` on a clean clone with an empty HOME, which installs the packages, builds the logic and the layout, runs `make test` and prints `signoff/pending`, took 108.5 CPU-minutes and 14.5 minutes of wall time on eight cores (2026-12-22, revision 8bdad70), and ended in SIGNOFF OPEN for both configurations with exit status 0. The converter has about 1100 MOSFETs and 900 capacitor units. The CPU time of each bench class in that run, one thread a run:
 
 | bench | runs | CPU-minutes a run | CPU-minutes |
 |---|---|---|---|
-| adc_sine (one quarter) | 16 | 4.7 to 6.2 | 88 |
-| adc_ramp (one quarter) | 4 | 5.7 to 6.3 | 24 |
-| adc_ripple | 4 | 4.5 to 6.1 | 22 |
-| adc_skew, adc_threshold | 4 | 2.0 to 2.8 | 10 |
-| boot_stress, sample_delay, dac_settle, ready_delay, vcm_steady | 17 | 1.2 to 2.9 | 33 |
-| cmp_offset, cmp_delay, cmp_metastable | 48 | 0.06 to 0.18 | 6 |
-| the slice: slice_offset and slice_decision | 44 | 0.1 to 0.6 | 10 |
-| builds, DRC, LVS, extraction and the two planted faults | | | 5 |
+| adc_sine (one quarter) | 16 | 2.7 to 3.5 | 49 |
+| adc_ramp (one quarter) | 4 | 3.5 to 3.9 | 15 |
+| adc_ripple | 4 | 3.1 to 4.1 | 14 |
+| adc_skew, adc_threshold | 4 | 1.0 to 1.4 | 4.5 |
+| boot_stress, sample_delay, dac_settle, ready_delay, vcm_steady | 18 | 0.7 to 1.3 | 16 |
+| cmp_offset, cmp_delay, cmp_metastable | 48 | 0.02 to 0.08 | 2.5 |
+| the slice: slice_offset and slice_decision | 44 | 0.07 to 0.32 | 5 |
+| builds, tests, DRC, LVS, extraction and the two planted faults | | | 3 |
 
-These are the wall times of each single-threaded run with eight side by side, so they include some sharing of the cores. A machine with two cores needs about 100 minutes for the whole run. The same check with the same circuits, benches and figures took 205 CPU-minutes on revision bee8264 and 162 CPU-minutes on revision c0fbaf0 earlier that day, so the CPU time of the same work varies by up to a quarter from run to run on this machine, and a slow run can exceed the 200 CPU-minutes that CI may take.
+These are the wall times of each single-threaded run with eight side by side, so they include some sharing of the cores. A machine with two cores needs about 60 minutes for the whole run. The machine of the earlier runs took 162 to 205 CPU-minutes for the same benches on revisions bee8264 to 95646a8, with an adc_sine quarter at 4.7 to 6.2 CPU-minutes, against 2.2 to 3.5 in the two `.ci/run`s of 2026-12-22 on this one, so most of the difference is the machine. The 200 CPU-minutes that CI may take hold here with a wide margin, and only just on the slower machine.
