@@ -170,13 +170,13 @@ With cycle 2 ending earlier at ss_cold, the first sample of adc_sine quarter 0 g
 
 ## The bootstrap's precharge device saw 1.9 V at hold entry
 
-The gate line precharge was an NMOS from vdd with its gate on phi. At hold entry phi reaches ground at once, while the gate line comes down only after phib has risen and the cascode has discharged it, so for 70 to 130 ps of every conversion that device held the boosted gate line against a grounded gate. boot_stress did not see it, because it took its stress from a hand-written list of node pairs. Read from the netlist, every MOSFET of the bootstraps and sampclk gave 1.93, 1.86, 1.87 and 1.97 V at tt, ss_hot, ss_cold and ff_cold, against the kit's 1.6 V (signoff sim of boot_stress, runs outside CI). sampclk reached 1.62 V at ff_cold in two places: ap's pull of cboost coupled dly2 0.29 V below ground through the gate of xcbn, and the aperture's fall of trklat coupled trkq 0.3 V below ground through the set PMOS.
+The gate line precharge was an NMOS from vdd with its gate on phi. At hold entry phi reaches ground at once, while the gate line comes down only after phib has risen and the cascode has discharged it, so at every hold entry that device held the boosted gate line against a grounded gate. boot_stress did not see it, because it took its stress from a hand-written list of node pairs. Read from the netlist, every MOSFET of the bootstraps and sampclk gave 1.93, 1.86, 1.87 and 1.97 V at tt, ss_hot, ss_cold and ff_cold, against the kit's 1.6 V (signoff sim of boot_stress, runs outside CI). sampclk reached 1.62 V at ff_cold in two places: ap's pull of cboost coupled dly2 0.29 V below ground through the gate of xcbn, and the aperture's fall of trklat coupled trkq 0.3 V below ground through the set PMOS.
 
 Three cures of the precharge were run at the four corners. A cascode on vdd in series with the precharge (24 um each) met 1.6 V, but the legs turned on in 304 ps at ff_cold, against the 300 ps row that holds there. The precharge with its gate on the cascode's source met it with 290 ps. The design now has no precharge device: the PMOS that holds the cascode's source at vdd in track is 12 um instead of 0.5 um and precharges the gate line through the cascode, and the legs turn on in 273 ps at ff_cold. In sampclk, a wider xdly2n (2 and 4 um) held dly2 but turned xcbn off before phi_top had drawn its charge at track entry, so cboost fell 0.26 V below ground and the booster's stress reached 1.51 to 1.55 V at ff_cold. A 40 fF cap_cmim on dly2 met 1.6 V but delayed cboost's rise at track entry, and the SNDR of the sine record at ss_hot fell to 35.1 dB with a code error of 5 LSB, against 37.1 dB and 4 LSB with the new bootstrap alone (adc_sine, a `.ci/run` and runs outside CI). dly2 now has a second pull-down, two series 1.5 um NMOS gated by ap and trk, which acts only from the aperture to the fall of trk and leaves the track entry as it was. Narrower set PMOS in the track latch (1 um) cured trkq but took the conversion window to 4.203 ns at ff_cold, so xlsd, which holds trkq low, went from 0.5 to 1 um instead. The largest voltage is now 1.41, 1.37, 1.44 and 1.54 V at the four corners (boot_stress), at most 1.41 V at the four crossings of `make crossings`, and 1.54 V with fast transistors at 1.32 V and 105 C and the slow passives (runs outside CI).
 
 ## The drawn slice takes the converter over the power row and out of the window at the slow corners
 
-Whole-converter runs on the sine record with the drawn slice extracted (outside CI, on the drivers of revision 95646a8) fail rows that the slice's schematic meets. At tt the power is over 3 mW, because the bottom-plate wiring and the coupling between plates draw more current from refp and the wiring adds to the vdd current. At ss_hot and ss_cold cycle 2 is still undecided at the track edge in some conversions and is forced, so timing_margin and function_corners fail at both slow corners, and with slow transistors at 1.08 V and 105 C and the fast passives it is undecided in every conversion. The drawn comparator decides 1 mV about 10 % slower than its schematic (slice_decision against cmp_delay in the CI run of revision 95646a8), while cycle 2 on the schematic already ends within 0.1 to 0.5 ns of the track edge at the slow corners. Those slower decisions are the likely cause, which no run has yet separated from the plates' wiring. Nothing is mended yet. The converter benches keep the slice's schematic, and the extracted converter stays open in `signoff/pending` with these two reasons.
+Whole-converter runs on the sine record with the drawn slice extracted (outside CI, on the drivers of revision 95646a8) fail more rows than the slice's schematic. At tt the power is over 3 mW, because the bottom-plate wiring and the coupling between plates draw more current from refp and the wiring adds to the vdd current. At ss_hot and ss_cold cycle 2 is still undecided at the track edge in some conversions and is forced, so timing_margin and function_corners fail at both slow corners, and with slow transistors at 1.08 V and 105 C and the fast passives it is undecided in every conversion. The drawn comparator decides 1 mV about 10 % slower than its schematic (slice_decision against cmp_delay in the CI run of revision 95646a8), while on the schematic the timing margin at the slow corners is already below its 0.6 ns row (0.39 ns at ss_hot and 0.40 ns at ss_cold in the CI run of revision 8bdad70). Those slower decisions are the likely cause, which no run has yet separated from the plates' wiring. Nothing is mended yet. The converter benches keep the slice's schematic, and the extracted converter stays open in `signoff/pending` with these two reasons.
 
 ## valid rose before vcm had settled after power-up
 
