@@ -5,32 +5,13 @@ import argparse
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
+
+from ennsar3b.netlist import NetlistError, read_netlist  # noqa: E402
+
 VCM = 0.775
 INPUT_COMMON_MODE = 0.6
 TOP_PLATES = ("topp", "topn")
-
-
-def read_subcircuits(paths):
-    """Subcircuits of the netlists: name -> (ports, instance lines), with continuations joined."""
-    subcircuits = {}
-    current = None
-    for path in paths:
-        for line in Path(path).read_text().splitlines():
-            fields = line.split(";")[0].split()
-            if not fields or fields[0].startswith("*"):
-                continue
-            keyword = fields[0].lower()
-            if keyword == ".subckt":
-                current = fields[1].lower()
-                ports = [field.lower() for field in fields[2:] if "=" not in field and field.lower() != "params:"]
-                subcircuits[current] = (ports, [])
-            elif keyword == ".ends":
-                current = None
-            elif current and fields[0].startswith("+") and subcircuits[current][1]:
-                subcircuits[current][1][-1].extend(fields[1:])
-            elif current:
-                subcircuits[current][1].append(fields)
-    return subcircuits
 
 
 def unit_nodes(paths):
@@ -40,24 +21,27 @@ def unit_nodes(paths):
     node starts at 0 V under uic unless it is set. The units are found by their top-plate
     connection, through the schematic's hierarchy or in an extracted slice's flat netlist.
     """
-    subcircuits = read_subcircuits(paths)
+    try:
+        subcircuits, _ = read_netlist(paths)
+    except NetlistError as error:
+        raise SystemExit(str(error))
     if "slice" not in subcircuits:
         raise SystemExit(f"{' '.join(map(str, paths))}: no subcircuit slice")
 
     def walk(name, nets, path):
         ports, instances = subcircuits[name]
         mapping = dict(zip(ports, nets))
-        for fields in instances:
-            if not fields[0].lower().startswith("x"):
+        for _, fields in instances:
+            if not fields[0].startswith("x"):
                 continue
-            positional = [field.lower() for field in fields[1:] if "=" not in field]
+            positional = [field for field in fields[1:] if "=" not in field]
             model, pins = positional[-1], positional[:-1]
             local = [mapping.get(pin, f"{path}{pin}") for pin in pins]
             if model == "cap_cmim":
                 if local[0] in TOP_PLATES:
-                    yield f"{path}{fields[0].lower()}.1"
+                    yield f"{path}{fields[0]}.1"
             elif model in subcircuits:
-                yield from walk(model, local, f"{path}{fields[0].lower()}.")
+                yield from walk(model, local, f"{path}{fields[0]}.")
 
     ports, _ = subcircuits["slice"]
     nodes = list(walk("slice", ports, ""))

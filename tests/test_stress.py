@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from ennsar3b import stress
+from ennsar3b import netlist, stress
 
 CASES = Path(__file__).resolve().parent / "cases" / "stress"
 SCRIPT = Path(__file__).resolve().parent.parent / "benches" / "device_stress.py"
@@ -82,3 +82,12 @@ def test_script_fails_without_netlist(tmp_path):
                            "--out", str(out)], capture_output=True, text=True)
     assert done.returncode != 0
     assert not out.exists()
+
+
+def test_reader_joins_files_and_rejects_self_include(tmp_path):
+    subcircuits, _ = netlist.read_netlist([CASES / "cells.sp", CASES / "unknown_device.sp"])
+    assert {"boost", "wrap", "other", ""} <= set(subcircuits)
+    looped = tmp_path / "looped.sp"
+    looped.write_text("* deck that includes itself\n.include looped.sp\n.end\n")
+    with pytest.raises(netlist.NetlistError, match="includes itself"):
+        netlist.read_netlist(looped)

@@ -1,79 +1,12 @@
 """Terminal voltages of every MOSFET below chosen cells"""
 
-from pathlib import Path
+from .netlist import GLOBAL_NODES, NetlistError, read_netlist
 
 MOSFETS = {"sg13_lv_nmos", "sg13_lv_pmos"}
 PASSIVES = {"rppd", "rsil", "rhigh", "cap_cmim"}
-GLOBAL_NODES = {"0", "gnd"}
 
 # Terminal pairs by pin index (drain, gate, source, bulk)
 PAIRS = (("vgs", 1, 2), ("vgd", 1, 0), ("vds", 0, 2))
-
-
-class NetlistError(ValueError):
-    pass
-
-
-def _cards(path, seen=()):
-    """Cards of a netlist with continuations joined, comments and control sections dropped."""
-    path = Path(path)
-    if not path.is_file():
-        raise NetlistError(f"{path}: no such netlist")
-    if path.resolve() in seen:
-        raise NetlistError(f"{path}: included twice")
-    seen = (*seen, path.resolve())
-    cards, control = [], False
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        fields = line.split(";")[0].split()
-        if not fields or fields[0].startswith("*"):
-            continue
-        keyword = fields[0].lower()
-        if keyword == ".control":
-            control = True
-        elif keyword == ".endc":
-            control = False
-        elif control:
-            continue
-        elif keyword.startswith("+"):
-            if not cards:
-                raise NetlistError(f"{path}:{number}: continuation with no card before it")
-            cards[-1][1].extend(([keyword[1:]] if keyword != "+" else []) + fields[1:])
-        elif keyword == ".include":
-            if len(fields) != 2:
-                raise NetlistError(f"{path}:{number}: garbled include")
-            name = fields[1].strip("'\"")
-            cards.extend(_cards(path.parent / name, seen))
-        else:
-            cards.append((f"{path}:{number}", fields))
-    return cards
-
-
-def read_netlist(path):
-    """Subcircuits of a deck and its includes: name -> (ports, instance cards); the top level is ''."""
-    subcircuits = {"": ([], [])}
-    global_nodes = set(GLOBAL_NODES)
-    current = ""
-    for where, fields in _cards(path):
-        keyword = fields[0].lower()
-        if keyword == ".subckt":
-            if current:
-                raise NetlistError(f"{where}: .subckt inside {current}")
-            if len(fields) < 2:
-                raise NetlistError(f"{where}: .subckt with no name")
-            current = fields[1].lower()
-            ports = [field.lower() for field in fields[2:] if "=" not in field and field.lower() != "params:"]
-            subcircuits[current] = (ports, [])
-        elif keyword == ".ends":
-            if not current:
-                raise NetlistError(f"{where}: .ends outside a subcircuit")
-            current = ""
-        elif keyword == ".global":
-            global_nodes.update(field.lower() for field in fields[1:])
-        elif keyword[0] in "xm":
-            subcircuits[current][1].append((where, [field.lower() for field in fields]))
-    if current:
-        raise NetlistError(f"{path}: subcircuit {current} has no .ends")
-    return subcircuits, global_nodes
 
 
 def mosfets(path, cells):
@@ -102,10 +35,11 @@ def mosfets(path, cells):
             instance = f"{prefix}{fields[0]}"
             positional = [field for field in fields[1:] if "=" not in field]
             if fields[0].startswith("m"):
-                if cell and len(positional) < 5:
+                if not cell:
+                    continue
+                if len(positional) < 5:
                     raise NetlistError(f"{where}: MOSFET {fields[0]} with fewer than four nodes")
-                if cell:
-                    found.append((instance, cell, [node(pin) for pin in positional[:4]]))
+                found.append((instance, cell, [node(pin) for pin in positional[:4]]))
                 continue
             if len(positional) < 1:
                 raise NetlistError(f"{where}: instance {fields[0]} names no subcircuit")
