@@ -217,11 +217,11 @@ then run on the shortest bench that could show it.
        and ``vcm_steady`` runs the divider, sampclk and seven slices for 24 periods.
      - vcm_steady at tt and ss_cold.
    * - 24
-     - At hold entry the precharge held the boosted gate line against its grounded gate
-       (1.97 V, ff_cold), missed by the listed pairs.
+     - The precharge held the boosted gate line against its grounded gate at hold entry
+       (1.97 V at ff_cold, boot_stress of aea22b1); listed pairs missed it.
      - serious
-     - No gate line device is gated by phi.
-     - device_stress (``boot_stress``), all bootstrap and sampclk MOSFETs, four corners.
+     - No phi-gated device on the gate line.
+     - device_stress: bootstrap and sampclk MOSFETs, four corners.
    * - 25
      - After a supply ramp, valid rose while vcm was still settling, and codes with valid high
        read several LSB off.

@@ -39,7 +39,7 @@ The rows are the specification's, and every figure is the worst of the bench's r
 
 The figures are from `.ci/run` of 2026-12-22 on a clean clone of revision 8bdad70 (`signoff run signoff/ennsar3b.toml` and `signoff run signoff/slice.toml`). On the slice's schematic both cycles fit the window at every corner and every conversion finishes by itself, but at the slow corners the last decision of cycle 2 and its settling end only 0.39 ns (ss_hot) and 0.40 ns (ss_cold) before the track edge in the worst sample. With the drawn slice extracted, cycle 2 is still undecided at the track edge in many conversions at ss_hot and in a few at ss_cold, so timing_margin and function_corners fail at both slow corners. With slow transistors at 1.08 V and 105 C and the fast passives, the converter with the drawn slice no longer converts by itself, because cycle 2 is undecided at the track edge in every conversion and is forced (`doc/crossings.md`). The code error is now set by the sample itself. The input settles with a lag of about 310 ps at tt (sample_delay), while the aperture replica, which is mostly gate delay, opens the top plates about 80 ps later than that at tt and 240 to 340 ps later at the slow corners, so near the zero crossings the codes read up to 2 LSB late at tt and 4 to 5 LSB at ss.
 
-The SNDR of the 64-sample sine record, taken from the four adc_sine quarters of the same run by `benches/sine_record.py`, the last step of `make sine`, is 35.2 dB at tt, 36.9 dB at ss_hot, 34.9 dB at ss_cold and 36.0 dB at ff_cold. The block benches' own rows and their figures are in `signoff/pending` where they are not met, and the crossings of the specification's ranges are in `doc/crossings.md`. Those crossings were run on revision bee8264. Since then only boot_stress has been run again there, on the present bootstrap and sampclk. No MOSFET of the bootstraps and sampclk sees more than 1.54 V between any two of its gate, drain and source, against the kit's 1.6 V (device_stress in boot_stress, at ff_cold, with the input at 0.9 V overrange).
+The SNDR of the 64-sample sine record, taken from the four adc_sine quarters of the same run by `benches/sine_record.py`, the last step of `make sine`, is 35.2 dB at tt, 36.9 dB at ss_hot, 34.9 dB at ss_cold and 36.0 dB at ff_cold. The block benches' own rows and their figures are in `signoff/pending` where they are not met, and the crossings of the specification's ranges are in `doc/crossings.md`. Those crossings were run on revision bee8264. Since then only boot_stress has been run again there, on the present bootstrap and sampclk. No MOSFET of the bootstraps and sampclk sees more than 1.54 V between any two of its gate, drain and source, against the kit's 1.6 V (device_stress in boot_stress of the same `.ci/run`, at ff_cold, with the input at 0.9 V overrange).
 
 ![Codes of the 64-sample sine record against the input at the sampling edge, tt](doc/plots/sine_codes_tt.png)
 

@@ -1,6 +1,6 @@
 # Block benches at the crossings
 
-The corners of the sign-off pair slow transistors with the slow passives and fast transistors with the fast ones. Each block's shortest bench was also run once at the crossings that the specification's ranges allow, with `make crossings` (the configuration is `benches/crossings.toml`). Every figure below is from that run of 2026-12-21 on revision bee8264, on the schematic with estimated wire loads, except the boot_stress rows. Those are from `signoff sim benches/crossings.toml boot_stress` of 2026-12-22 on the bootstrap without its precharge device and the sampclk with the second pull-down on dly2.
+The corners of the sign-off pair slow transistors with the slow passives and fast transistors with the fast ones. Each block's shortest bench was also run once at the crossings that the specification's ranges allow, with `make crossings` (the configuration is `benches/crossings.toml`). Every figure below is from that run of 2026-12-21 on revision bee8264, on the schematic with estimated wire loads, except the boot_stress rows. Those are from `signoff sim benches/crossings.toml boot_stress` of 2026-12-22 on the cells of revision 8b1450b, the bootstrap without its precharge device and the sampclk with the second pull-down on dly2.
 
 | crossing | process | supply | temperature | passives (res, cap, hbt) |
 |---|---|---|---|---|

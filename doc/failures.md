@@ -170,9 +170,9 @@ With cycle 2 ending earlier at ss_cold, the first sample of adc_sine quarter 0 g
 
 ## The bootstrap's precharge device saw 1.9 V at hold entry
 
-The gate line precharge was an NMOS from vdd with its gate on phi. At hold entry phi reaches ground at once, while the gate line comes down only after phib has risen and the cascode has discharged it, so at every hold entry that device held the boosted gate line against a grounded gate. boot_stress did not see it, because it took its stress from a hand-written list of node pairs. Read from the netlist, every MOSFET of the bootstraps and sampclk gave 1.93, 1.86, 1.87 and 1.97 V at tt, ss_hot, ss_cold and ff_cold, against the kit's 1.6 V (signoff sim of boot_stress, runs outside CI). sampclk reached 1.62 V at ff_cold in two places: ap's pull of cboost coupled dly2 0.29 V below ground through the gate of xcbn, and the aperture's fall of trklat coupled trkq 0.3 V below ground through the set PMOS.
+The gate line precharge was an NMOS from vdd with its gate on phi. At hold entry phi reaches ground at once, while the gate line comes down only after phib has risen and the cascode has discharged it, so at every hold entry that device held the boosted gate line against a grounded gate. boot_stress did not see it, because it took its stress from a hand-written list of node pairs. Read from the netlist, every MOSFET of the bootstraps and sampclk gave 1.93, 1.86, 1.87 and 1.97 V at tt, ss_hot, ss_cold and ff_cold, against the kit's 1.6 V (signoff sim of boot_stress on the cells of revision 9216552, runs outside CI). sampclk reached 1.62 V at ff_cold in two places: ap's pull of cboost coupled dly2 0.29 V below ground through the gate of xcbn, and the aperture's fall of trklat coupled trkq 0.3 V below ground through the set PMOS.
 
-Three cures of the precharge were run at the four corners. A cascode on vdd in series with the precharge (24 um each) met 1.6 V, but the legs turned on in 304 ps at ff_cold, against the 300 ps row that holds there. The precharge with its gate on the cascode's source met it with 290 ps. The design now has no precharge device: the PMOS that holds the cascode's source at vdd in track is 12 um instead of 0.5 um and precharges the gate line through the cascode, and the legs turn on in 273 ps at ff_cold. In sampclk, a wider xdly2n (2 and 4 um) held dly2 but turned xcbn off before phi_top had drawn its charge at track entry, so cboost fell 0.26 V below ground and the booster's stress reached 1.51 to 1.55 V at ff_cold. A 40 fF cap_cmim on dly2 met 1.6 V but delayed cboost's rise at track entry, and the SNDR of the sine record at ss_hot fell to 35.1 dB with a code error of 5 LSB, against 37.1 dB and 4 LSB with the new bootstrap alone (adc_sine, a `.ci/run` and runs outside CI). dly2 now has a second pull-down, two series 1.5 um NMOS gated by ap and trk, which acts only from the aperture to the fall of trk and leaves the track entry as it was. Narrower set PMOS in the track latch (1 um) cured trkq but took the conversion window to 4.203 ns at ff_cold, so xlsd, which holds trkq low, went from 0.5 to 1 um instead. The largest voltage is now 1.41, 1.37, 1.44 and 1.54 V at the four corners (boot_stress), at most 1.41 V at the four crossings of `make crossings`, and 1.54 V with fast transistors at 1.32 V and 105 C and the slow passives (runs outside CI).
+Three cures of the precharge were run at the four corners (signoff sim of boot_stress and sample_delay, runs outside CI). A cascode on vdd in series with the precharge (24 um each) met 1.6 V, but the legs turned on in 304 ps at ff_cold, against the 300 ps row that holds there. The precharge with its gate on the cascode's source met it with 290 ps. The design now has no precharge device: the PMOS that holds the cascode's source at vdd in track is 12 um instead of 0.5 um and precharges the gate line through the cascode, and the legs turn on in 273 ps at ff_cold. In sampclk, a wider xdly2n (2 and 4 um) held dly2 but turned xcbn off before phi_top had drawn its charge at track entry, so cboost fell 0.26 V below ground and the booster's stress reached 1.51 to 1.55 V at ff_cold. A 40 fF cap_cmim on dly2 met 1.6 V but delayed cboost's rise at track entry, and the SNDR of the sine record at ss_hot fell to 35.1 dB with a code error of 5 LSB, against 37.1 dB and 4 LSB with the new bootstrap alone (adc_sine in the `.ci/run` of revision 7578c89 and in runs outside CI with each change alone). dly2 now has a second pull-down, two series 1.5 um NMOS gated by ap and trk, which acts only from the aperture to the fall of trk and leaves the track entry as it was. Narrower set PMOS in the track latch (1 um) cured trkq but took the conversion window to 4.203 ns at ff_cold, so xlsd, which holds trkq low, went from 0.5 to 1 um instead. The largest voltage is now 1.41, 1.37, 1.44 and 1.54 V at the four corners (boot_stress in the `.ci/run` of revision 8bdad70), at most 1.41 V at the four crossings of `make crossings`, and 1.54 V with fast transistors at 1.32 V and 105 C and the slow passives (signoff sim runs on the cells of revision 8b1450b, outside CI).
 
 ## The drawn slice takes the converter over the power row and out of the window at the slow corners
 
