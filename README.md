@@ -37,13 +37,13 @@ The rows are the specification's, and every figure is the worst of the bench's r
 | model_sndr, model_agreement | 34 dB, 1.5 dB | | | | | not built |
 | logic_bench, logic flow rows | | | | | | not built |
 
-The figures are from `.ci/run` of 2026-12-22 on a clean clone of revision 8bdad70 (`signoff run signoff/ennsar3b.toml` and `signoff run signoff/slice.toml`). On the slice's schematic both cycles fit the window at every corner and every conversion finishes by itself, but at the slow corners the last decision of cycle 2 and its settling end only 0.39 ns (ss_hot) and 0.40 ns (ss_cold) before the track edge in the worst sample. With the drawn slice extracted, cycle 2 is still undecided at the track edge in many conversions at ss_hot and in a few at ss_cold, so timing_margin and function_corners fail at both slow corners. With slow transistors at 1.08 V and 105 C and the fast passives, the converter with the drawn slice no longer converts by itself, because cycle 2 is undecided at the track edge in every conversion and is forced (`doc/crossings.md`). The code error is now set by the sample itself. The input settles with a lag of about 310 ps at tt (sample_delay), while the aperture replica, which is mostly gate delay, opens the top plates about 80 ps later than that at tt and 240 to 340 ps later at the slow corners, so near the zero crossings the codes read up to 2 LSB late at tt and 4 to 5 LSB at ss.
+The figures are from `.ci/run` of 2026-12-22 on a clean clone of revision a9b3977 (`signoff run signoff/ennsar3b.toml` and `signoff run signoff/slice.toml`), which repeated every figure of the run of revision 8bdad70. On the slice's schematic both cycles fit the window at every corner and every conversion finishes by itself, but at the slow corners the last decision of cycle 2 and its settling end only 0.39 ns (ss_hot) and 0.40 ns (ss_cold) before the track edge in the worst sample. With the drawn slice extracted, cycle 2 is still undecided at the track edge in many conversions at ss_hot and in a few at ss_cold, so timing_margin and function_corners fail at both slow corners. With slow transistors at 1.08 V and 105 C and the fast passives, the converter with the drawn slice no longer converts by itself, because cycle 2 is undecided at the track edge in every conversion and is forced (`doc/crossings.md`). The code error is now set by the sample itself. The input settles with a lag of about 310 ps at tt (sample_delay), while the aperture replica, which is mostly gate delay, opens the top plates about 80 ps later than that at tt and 240 to 340 ps later at the slow corners, so near the zero crossings the codes read up to 2 LSB late at tt and 4 to 5 LSB at ss.
 
 The SNDR of the 64-sample sine record, taken from the four adc_sine quarters of the same run by `benches/sine_record.py`, the last step of `make sine`, is 35.2 dB at tt, 36.9 dB at ss_hot, 34.9 dB at ss_cold and 36.0 dB at ff_cold. The block benches' own rows and their figures are in `signoff/pending` where they are not met, and the crossings of the specification's ranges are in `doc/crossings.md`. Those crossings were run on revision bee8264. Since then only boot_stress has been run again there, on the present bootstrap and sampclk. No MOSFET of the bootstraps and sampclk sees more than 1.54 V between any two of its gate, drain and source, against the kit's 1.6 V (device_stress in boot_stress of the same `.ci/run`, at ff_cold, with the input at 0.9 V overrange).
 
 ![Codes of the 64-sample sine record against the input at the sampling edge, tt](doc/plots/sine_codes_tt.png)
 
-The plot was written by `make sine` on a fresh clone of revision 8bdad70 with an empty HOME. That run installed its packages, printed the record with a code error of 2 LSB and an SNDR of 35.19 dB, and took 3.6 minutes of wall time and 13.5 CPU-minutes.
+The plot was written by `make sine` on a fresh clone of revision 8bdad70 with an empty HOME. That run installed its packages, printed the record with a code error of 2 LSB and an SNDR of 35.19 dB, and took 3.6 minutes of wall time and 13.5 CPU-minutes. On the clean clone of revision a9b3977 after its `.ci/run`, `make sine` printed the same record in 3.8 minutes and 14.6 CPU-minutes.
 
 ### Power by block
 
@@ -123,17 +123,17 @@ make test
 
 ## Simulation time
 
-`.ci/run` on a clean clone with an empty HOME, which installs the packages, builds the logic and the layout, runs `make test` and prints `signoff/pending`, took 108.5 CPU-minutes and 14.5 minutes of wall time on eight cores (2026-12-22, revision 8bdad70), and ended in SIGNOFF OPEN for both configurations with exit status 0. The converter has about 1100 MOSFETs and 900 capacitor units. The CPU time of each bench class in that run, one thread a run:
+`.ci/run` on a clean clone with an empty HOME, which installs the packages, builds the logic and the layout, runs `make test` and prints `signoff/pending`, took 122.5 CPU-minutes and 16.3 minutes of wall time on eight cores (2026-12-22, revision a9b3977), and ended in SIGNOFF OPEN for both configurations with exit status 0. The converter has about 1100 MOSFETs and 900 capacitor units. The CPU time of each bench class in that run, one thread a run:
 
 | bench | runs | CPU-minutes a run | CPU-minutes |
 |---|---|---|---|
-| adc_sine (one quarter) | 16 | 2.7 to 3.5 | 49 |
-| adc_ramp (one quarter) | 4 | 3.5 to 3.9 | 15 |
-| adc_ripple | 4 | 3.1 to 4.1 | 14 |
-| adc_skew, adc_threshold | 4 | 1.0 to 1.4 | 4.5 |
-| boot_stress, sample_delay, dac_settle, ready_delay, vcm_steady | 18 | 0.7 to 1.3 | 16 |
-| cmp_offset, cmp_delay, cmp_metastable | 48 | 0.02 to 0.08 | 2.5 |
-| the slice: slice_offset and slice_decision | 44 | 0.07 to 0.32 | 5 |
-| builds, tests, DRC, LVS, extraction and the two planted faults | | | 3 |
+| adc_sine (one quarter) | 16 | 3.0 to 4.1 | 56 |
+| adc_ramp (one quarter) | 4 | 3.8 to 4.1 | 16 |
+| adc_ripple | 4 | 3.4 to 4.1 | 15 |
+| adc_skew, adc_threshold | 4 | 1.1 to 1.6 | 5.4 |
+| boot_stress, sample_delay, dac_settle, ready_delay, vcm_steady | 18 | 0.6 to 1.8 | 19 |
+| cmp_offset, cmp_delay, cmp_metastable | 48 | 0.02 to 0.09 | 2.9 |
+| the slice: slice_offset and slice_decision | 44 | 0.08 to 0.44 | 5.4 |
+| builds, tests, DRC, LVS, extraction and the two planted faults | | | 3.5 |
 
-These are the wall times of each single-threaded run with eight side by side, so they include some sharing of the cores. A machine with two cores needs about 60 minutes for the whole run. The machine of the earlier runs took 162 to 205 CPU-minutes for the same benches on revisions bee8264 to 95646a8, with an adc_sine quarter at 4.7 to 6.2 CPU-minutes, against 2.2 to 3.5 in the two `.ci/run`s of 2026-12-22 on this one, so most of the difference is the machine. The 200 CPU-minutes that CI may take hold here with a wide margin, and only just on the slower machine.
+These are the wall times of each single-threaded run with eight side by side, so they include some sharing of the cores. A machine with two cores needs about 65 minutes for the whole run. The run of revision 8bdad70, with the same circuits and benches, took 108.5 CPU-minutes and 14.5 minutes. The machine of the earlier runs took 162 to 205 CPU-minutes for the same benches on revisions bee8264 to 95646a8, with an adc_sine quarter at 4.7 to 6.2 CPU-minutes, against 2.2 to 4.1 in the three `.ci/run`s of 2026-12-22 on this one, so most of the difference is the machine. The 200 CPU-minutes that CI may take hold here with a wide margin, and only just on the slower machine.

@@ -176,7 +176,7 @@ Three cures of the precharge were run at the four corners (signoff sim of boot_s
 
 ## The drawn slice takes the converter over the power row and out of the window at the slow corners
 
-Whole-converter runs on the sine record with the drawn slice extracted (outside CI, on the drivers of revision 95646a8) fail more rows than the slice's schematic. At tt the power is over 3 mW, because the bottom-plate wiring and the coupling between plates draw more current from refp and the wiring adds to the vdd current. At ss_hot and ss_cold cycle 2 is still undecided at the track edge in some conversions and is forced, so timing_margin and function_corners fail at both slow corners, and with slow transistors at 1.08 V and 105 C and the fast passives it is undecided in every conversion. The drawn comparator decides 1 mV about 10 % slower than its schematic (slice_decision against cmp_delay in the CI run of revision 95646a8), while on the schematic the timing margin at the slow corners is already below its 0.6 ns row (0.39 ns at ss_hot and 0.40 ns at ss_cold in the CI run of revision 8bdad70). Those slower decisions are the likely cause, which no run has yet separated from the plates' wiring. Nothing is mended yet. The converter benches keep the slice's schematic, and the extracted converter stays open in `signoff/pending` with these two reasons.
+Whole-converter runs on the sine record with the drawn slice extracted (outside CI, on the drivers of revision 95646a8) fail more rows than the slice's schematic. At tt the power is over 3 mW, because the bottom-plate wiring and the coupling between plates draw more current from refp and the wiring adds to the vdd current. At ss_hot and ss_cold cycle 2 is still undecided at the track edge in some conversions and is forced, so timing_margin and function_corners fail at both slow corners, and with slow transistors at 1.08 V and 105 C and the fast passives it is undecided in every conversion. The drawn comparator decides 1 mV about 10 % slower than its schematic (slice_decision against cmp_delay in the CI run of revision 95646a8), while on the schematic the timing margin at the slow corners is already below its 0.6 ns row (0.39 ns at ss_hot and 0.40 ns at ss_cold in the CI runs of revisions 8bdad70 and a9b3977). Those slower decisions are the likely cause, which no run has yet separated from the plates' wiring. Nothing is mended yet. The converter benches keep the slice's schematic, and the extracted converter stays open in `signoff/pending` with these two reasons.
 
 ## valid rose before vcm had settled after power-up
 
